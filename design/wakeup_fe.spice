@@ -15,5 +15,5 @@ xrb3 vg_b2 vg_b3 vss rhigh w=0.5u l=33u
 xrb4 vg_b3 vg vss rhigh w=0.5u l=33u
 xrt1 rfp vg vss rppd w=4u l=0.5u
 xrt2 rfn vg vss rppd w=4u l=0.5u
-xmc vdd vg vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=8
+xmc vdd vg vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=10
 .ends
