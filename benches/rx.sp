@@ -45,5 +45,7 @@ meas tran vd0 find vd at=0
 meas tran vd1 avg vd from=295.918n to=500n
 let responsivity_short_vpw = (vd1 - vd0) / pav
 echo "responsivity_short_vpw = $&responsivity_short_vpw"
+let short_error_pct = 100 * (responsivity_short_vpw - responsivity_vpw) / responsivity_vpw
+echo "short_error_pct = $&short_error_pct"
 .endc
 .end

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The front end plan was reviewed before design started, by readers who worked concrete cases through it at the worst corner with ngspice probes and hand calculations. Findings R1 to R12 come from that review, and S1 to S5 from a second reading of the plan and the specification in which nothing was simulated. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With A_OF tied to the A1 loads, A1 sees the whole detector offset. Two microamperes of A_OF covered ±18 mV (ss_cold) to ±30 mV (ff_hot) at ``det`` against a mismatch sigma of 11 mV to 13 mV, and 5 of 40 samples at tt clipped the chain.
+     - breaks the offset row and the ``loop_open`` fault
+     - A_OF drains go to ``det`` and ``ref``. The range, A_OF tail current times R_L, must cover ±60 mV at ss_cold (about 3 µA at tt). A_OF is source-degenerated for noise.
+     - ``todo:offset-loop``, ``wakeup_fe:spec:offset``
+   * - R2
+     - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
+     - breaks responsivity at ff_hot
+     - Four 100 µm / 0.5 µm detector and replica devices. The rx bench drives the available power from two 50 Ω halves and prints the power delivered into the terminations (``pin_nw``).
+     - rx bench, responsivity row at all five corners after extraction (RX_RESULT)
+   * - R3
+     - Responsivity taken from v(``det``) − v(``ref``) falls under a carrier and reads negative.
+     - breaks responsivity and responsivity_model
+     - Responsivity is the rise of v(``ref``) − v(``det``). The rx bench repeats the run with the carrier off and prints ``responsivity_off_vpw``, which a goal holds within ±10 V/W.
+     - rx bench, goal on ``rx.responsivity_off_vpw`` (OFF_RESULT)
+   * - R4
+     - A PTAT bias over rhigh spreads every current from 0.53 to 1.82 times its tt value, which moved the supply current to 64 µA and f_HP to 4.0 kHz at ff_hot.
+     - breaks current_low, weakens wake
+     - Current is budgeted at ff_hot. f_HP must lie between 0.5 kHz and 2.1 kHz at every corner, near 1.1 kHz at tt.
+     - current rows at all five corners (CURRENT_RESULT), ``todo:sizer``, ``todo:bias-core``
+   * - R5
+     - A minimum NMOS leaks 1.6 nA at zero gate voltage at ff_hot, so the integrator's 57 pA NMOS divider branch carried 1.63 nA and opened the loop.
+     - breaks offset at ff_hot
+     - Division only in PMOS mirrors, every NMOS at 20 nA or more at ff_hot, diode-connected devices at 4 U_T or more. A switched-capacitor integrator is the fallback.
+     - ``todo:tables`` (leakage column), ``todo:offset-loop``
+   * - R6
+     - ``settle`` held for 256 clock cycles could move the integrator by only 102 mV, and a -30 mV sample settled after 2.8 ms.
+     - breaks startup for tail samples
+     - The settle length follows from the range, G_OF and the boosted slew rate at ss_cold with a factor of 2, and ends early once ``dout`` has toggled (see S5).
+     - ``todo:startup``, ``todo:correlator``
+   * - R7
+     - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
+     - weakens chain gain at hot corners
+     - Every pair and tail keeps 4 U_T or more at every corner, shown in the sizer's headroom table. The gain is spread over four stages.
+     - ``todo:sizer``, ``todo:baseband``
+   * - R8
+     - The -40 dBm step at ``det`` was 0.175 mV at tt and 0.097 mV at ff_hot, so a threshold of 0.1 mV at ``det`` exceeded half the step and the latch saw only 3 to 4 times its offset.
+     - breaks wake
+     - The threshold is set at the latch input (V_th = 30 mV), δ = V_th / A stays below s/2 at every corner, and the chain gain is at least 60 dB at the worst corner.
+     - ``todo:sizer``, ``wakeup_fe:spec:wake``
+   * - R9
+     - A co-simulation at 245 MHz takes 18 minutes, and four of them with settling exceed the CI time limit on two cores.
+     - breaks the CI time limit
+     - The co-simulations run at 24.5 MHz. The rx bench prints the responsivity at 24.5 MHz (``responsivity_short_vpw``) beside the one at 2.45 GHz, and each issue records the measured CI time.
+     - rx bench (SHORT_RESULT), CI time (CI_RESULT)
+   * - R10
+     - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
+     - breaks the stretch rows
+     - Flicker is part of the NEP budget, and the sizer reports NEP against current. Both stretch rows stay printed with their best figures.
+     - ``todo:sizer``, ``wakeup_fe:spec:nep``
+   * - R11
+     - With the loop opened the floating A_OF gate converged only through gmin stepping, with a singular-matrix warning.
+     - weakens the fault proof
+     - The ``loop_open`` fault must fail the offset row on a value, not on a convergence error.
+     - ``todo:fault-loop_open``
+   * - R12
+     - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high.
+     - weakens responsivity_model, breaks current_low
+     - The tables carry a drain-voltage axis, and the sizer solves the bias branch and ``det`` together. The mirror gets matched drain voltages or enough length.
+     - ``todo:tables``, ``todo:sizer``, ``todo:bias-core`` (RATIO_RESULT)
+   * - S1
+     - The integrator's own offset, tens of microvolts at ``det``, is tens of millivolts at the chain output, as large as V_th. A die with +40 mV of integrator offset idles at +10 mV and reads 1 without a carrier, while the offset row reads better than a good die.
+     - breaks wake on such dice
+     - V_th is sized above 3 sigma of integrator and latch offset combined, at every corner. The offset Monte Carlo also checks that each sample's idle output stays on the 0 side by the latch's 3 sigma.
+     - ``todo:review-integrator-offset``
+   * - S2
+     - The idle level sits only δ = 30 µV below the threshold at ``det``, inside the receiver's own noise, and no bench includes device noise. NOISE_RESULT
+     - breaks wake near sensitivity
+     - V_th and the loop corner are chosen together so that the first 0 chip and the last 1 chip clear the simulated chain-output noise by a stated multiple of sigma, and both margins are reported per corner.
+     - ``todo:review-threshold-noise``
+   * - S3
+     - A continuous-time integrator at 0.1 nS to 1 nS needs an NMOS sink of picoamperes, which leakage swamps, or of 20 nA, whose 1 % mismatch is 0.2 V to 2 V at its input. The switched-capacitor fallback leaves the loop open in ``op`` and ``ac`` benches.
+     - breaks the offset loop and its benches
+     - The integrator type is decided before the loop is built, and the offset, rx and co-simulation benches start from a clocked, settled state.
+     - ``todo:review-integrator-sink``
+   * - S4
+     - A decoder that takes one chip of an invalid Manchester bit lets sync plus address 0xA5 followed by idle read as address 0x50, and random idle decisions match 12 bits once in 4096 windows.
+     - breaks nowake
+     - ``wake`` is asserted only when all 48 middle samples equal the expected chip pattern. The Icarus tests add the 0xA5-then-idle case against node 0x50 and random input.
+     - ``todo:review-manchester-decode``
+   * - S5
+     - A transition of ``dout`` while the bias core starts ends ``settle`` before the loop has acquired a large offset, which leaves the receiver deaf for 15 ms at tt and 28 ms at ss_cold.
+     - breaks startup
+     - ``din`` is ignored for the early end of ``settle`` until the worst-corner bias start-up time has passed after supply and clock are valid. A 1-to-0 transition in that time is tested.
+     - ``todo:review-settle-early-exit``
