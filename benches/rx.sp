@@ -23,6 +23,7 @@ meas tran pin_w avg pin from=300n to=500n
 let responsivity_vpw = (vd1 - vd0) / pav
 let pin_nw = -pin_w * 1e9
 echo "responsivity_vpw = $&responsivity_vpw"
+set full = $&responsivity_vpw
 echo "pin_nw = $&pin_nw"
 
 * carrier off, same run: any rise here is simulator noise or drift
@@ -45,7 +46,7 @@ meas tran vd0 find vd at=0
 meas tran vd1 avg vd from=295.918n to=500n
 let responsivity_short_vpw = (vd1 - vd0) / pav
 echo "responsivity_short_vpw = $&responsivity_short_vpw"
-let short_error_pct = 100 * (responsivity_short_vpw - responsivity_vpw) / responsivity_vpw
+let short_error_pct = 100 * (responsivity_short_vpw - $full) / $full
 echo "short_error_pct = $&short_error_pct"
 .endc
 .end
