@@ -1,7 +1,7 @@
 Design review
 =============
 
-The front end plan was reviewed before design started, by readers who worked concrete cases through it at the worst corner with ngspice probes and hand calculations. Findings R1 to R12 come from that review, and S1 to S5 from a second reading of the plan and the specification in which nothing was simulated. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
+Findings R1 to R12 come from a review of the front end's architecture before design started, in which concrete cases were worked through at the worst corner with ngspice probes and hand calculations. Findings S1 to S5 come from a second reading of the architecture and the specification, in which nothing was simulated. Of these only S2 could be simulated here so far, on the detector alone, and the other four concern parts that are not built yet. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The front end plan was reviewed before design started, by readers who worked con
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
      - Four 100 µm / 0.5 µm detector and replica devices. The rx bench drives the available power from two 50 Ω halves and prints the power delivered into the terminations (``pin_nw``).
-     - rx bench and the input_power row at all five corners after extraction; 2225 V/W at ff_hot to 4870 V/W at ss_cold, 99.3 nW to 99.5 nW delivered (runs record, CI run at a2f5abc)
+     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc).
    * - R3
      - Responsivity taken from v(``det``) − v(``ref``) falls under a carrier and reads negative.
      - breaks responsivity and responsivity_model
      - Responsivity is the rise of v(``ref``) − v(``det``). The rx bench repeats the run with the carrier off and prints ``responsivity_off_vpw``, which the project's carrier_off row holds within ±10 V/W.
-     - rx bench, carrier_off row; at most 2.7e-5 V/W at any corner (runs record, CI run at a2f5abc)
+     - rx bench and the carrier_off row. The CI run at a2f5abc gave at most 2.7e-5 V/W.
    * - R4
      - A PTAT bias over rhigh spreads every current from 0.53 to 1.82 times its tt value, which moved the supply current to 64 µA and f_HP to 4.0 kHz at ff_hot.
      - breaks current_low, weakens wake
      - Current is budgeted at ff_hot. f_HP must lie between 0.5 kHz and 2.1 kHz at every corner, near 1.1 kHz at tt.
-     - current rows at all five corners; the detector alone spans 13.8 µA (ss_cold) to 45.1 µA (ff_hot) (runs record, CI run at a2f5abc); ``todo:sizer``, ``todo:bias-core``
+     - current rows at all five corners, ``todo:sizer`` and ``todo:bias-core``. In the CI run at a2f5abc the detector alone drew 13.8 µA (ss_cold) to 45.1 µA (ff_hot).
    * - R5
      - A minimum NMOS leaks 1.6 nA at zero gate voltage at ff_hot, so the integrator's 57 pA NMOS divider branch carried 1.63 nA and opened the loop.
      - breaks offset at ff_hot
@@ -56,7 +56,7 @@ The front end plan was reviewed before design started, by readers who worked con
      - A co-simulation at 245 MHz takes 18 minutes, and four of them with settling exceed the CI time limit on two cores.
      - breaks the CI time limit
      - The co-simulations run at 24.5 MHz. The rx bench prints the responsivity at 24.5 MHz (``responsivity_short_vpw``) beside the one at 2.45 GHz, and each issue records the measured CI time.
-     - rx bench and the short_form row, within 0.4 % at every corner; CI took 3.9 min on 8 cores (runs record, CI run at a2f5abc)
+     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores.
    * - R10
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows
@@ -71,14 +71,14 @@ The front end plan was reviewed before design started, by readers who worked con
      - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high.
      - weakens responsivity_model, breaks current_low
      - The tables carry a drain-voltage axis, and the sizer solves the bias branch and ``det`` together. The mirror gets matched drain voltages or enough length.
-     - ``todo:tables``, ``todo:sizer``, ``todo:bias-core``; the hand-sized detector shows 2.0 times its 1:1 ratio at tt (runs record)
+     - ``todo:tables``, ``todo:sizer`` and ``todo:bias-core``. The hand-sized detector runs at 2.0 times its 1:1 ratio at tt (Runs, section Mirror ratio at tt).
    * - S1
      - The integrator's own offset, tens of microvolts at ``det``, is tens of millivolts at the chain output, as large as V_th. A die with +40 mV of integrator offset idles at +10 mV and reads 1 without a carrier, while the offset row reads better than a good die.
      - breaks wake on such dice
      - V_th is sized above 3 sigma of integrator and latch offset combined, at every corner. The offset Monte Carlo also checks that each sample's idle output stays on the 0 side by the latch's 3 sigma.
      - ``todo:review-integrator-offset``
    * - S2
-     - The idle level sits only δ = 30 µV below the threshold at ``det``, inside the receiver's own noise, and no bench includes device noise. A noise run of the detector alone gives 36 µV rms at ``det`` over 10 kHz to 200 kHz at tt (runs record), so about 20 % of idle samples would read 1 at δ = 30 µV.
+     - The idle level sits only δ = 30 µV below the threshold at ``det``, inside the receiver's own noise, and no bench includes device noise. A noise run of the detector alone at a2f5abc gives 36 µV rms at ``det`` over 10 kHz to 200 kHz at tt (Runs, section Detector noise at tt), so about 20 % of idle samples would read 1 at δ = 30 µV.
      - breaks wake near sensitivity
      - V_th and the loop corner are chosen together so that the first 0 chip and the last 1 chip clear the simulated chain-output noise by a stated multiple of sigma, and both margins are reported per corner.
      - ``todo:review-threshold-noise``
