@@ -14,9 +14,10 @@ all: layout
 
 layout: $(GDS)
 
+# The PCell library writes modules of fixed names into TMPDIR, so each run gets one of its own.
 $(GDS): design/wakeup_fe.spice $(wildcard layout/*.py)
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -r layout/wakeup_fe.py -rd netlist=design/wakeup_fe.spice -rd out=$@
+	@mkdir -p $(dir $@) build/tmp/layout
+	TMPDIR=$(abspath build/tmp/layout) $(KLAYOUT) -zz -r layout/wakeup_fe.py -rd netlist=design/wakeup_fe.spice -rd out=$@
 
 test: layout
 	$(TCLSH) tests/all.tcl
