@@ -11,9 +11,6 @@ class Instance:
     model: str
     params: dict = field(default_factory=dict)
 
-    def number(self, key, default=None):
-        return value(self.params[key]) if key in self.params else default
-
 
 def value(text):
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.lower())
