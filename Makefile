@@ -7,10 +7,18 @@ KLAYOUT ?= klayout
 TCLSH ?= tclsh
 
 GDS := build/gds/wakeup_fe.gds
+TABLES := build/gmid/complete
 
-.PHONY: all layout test signoff clean
+.PHONY: all tables layout test signoff clean
 
-all: layout
+all: tables layout
+
+tables: $(TABLES)
+
+$(TABLES): bin/wake lib/wake/pkgIndex.tcl lib/wake/ngspice.tcl lib/wake/gmid.tcl
+	@rm -f $@
+	$(TCLSH) bin/wake tables
+	@touch $@
 
 layout: $(GDS)
 
@@ -19,7 +27,7 @@ $(GDS): design/wakeup_fe.spice $(wildcard layout/*.py)
 	@mkdir -p $(dir $@) build/tmp/layout
 	TMPDIR=$(abspath build/tmp/layout) $(KLAYOUT) -zz -r layout/wakeup_fe.py -rd netlist=design/wakeup_fe.spice -rd out=$@
 
-test: layout
+test: tables layout
 	$(TCLSH) tests/all.tcl
 
 signoff: all

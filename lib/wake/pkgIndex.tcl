@@ -1,0 +1,5 @@
+package ifneeded wake 0.1 [list apply {{dir} {
+    source [file join $dir ngspice.tcl]
+    source [file join $dir gmid.tcl]
+    package provide wake 0.1
+}} $dir]

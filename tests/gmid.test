@@ -1,0 +1,390 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require wake
+set work [file join $root build gmid_tests]
+file delete -force $work
+file mkdir $work
+set builtTables $wake::gmid::tables
+
+proc relative_error {predicted simulated} {
+    return [expr {($predicted - $simulated) / double($simulated)}]
+}
+
+proc within {predicted simulated limit} {
+    return [expr {abs([relative_error $predicted $simulated]) <= $limit}]
+}
+
+proc header {device corner temp} {
+    return [list ".lib cornerMOSlv.lib mos_$corner" ".temp $temp"]
+}
+
+# One device with source and bulk at 0 V; currents and voltages as magnitudes.
+proc device_netlist {device corner temp length width fingers vds vgs {extra {}}} {
+    set sign [wake::gmid::polarity $device]
+    set lines [header $device $corner $temp]
+    lappend lines "vd d 0 [expr {$sign * $vds}]" "vg g 0 dc [expr {$sign * $vgs}] ac 1" \
+        "xm1 d g 0 0 $device w=${width}u l=${length}u ng=$fingers" {*}$extra
+    return [join $lines \n]
+}
+
+proc opvar {device name} {
+    return "@n.xm1.n$device\[$name\]"
+}
+
+set runs {}
+proc add_run {name netlist control} {
+    set folder [file join $::work $name]
+    wake::ngspice::prepare $folder $netlist $control -title "gm/ID test $name"
+    dict set ::runs $name $folder
+}
+
+proc result {name} {
+    set folder [dict get $::runs $name]
+    lassign [dict get $::results $folder] code output
+    return [wake::ngspice::check $folder $code $output]
+}
+
+# twenty sizes: the table's gate voltage, drain current and gm
+set sizes {}
+set channel [open [file join $root tests cases gmid_sizes.csv]]
+gets $channel
+while {[gets $channel line] >= 0} {
+    if {[string trim $line] eq ""} continue
+    lassign [split $line ,] name device corner temp length width fingers vds gmid
+    set entry [dict create device $device corner $corner temp $temp length $length width $width \
+        fingers $fingers vds $vds gmid $gmid]
+    if {[catch {wake::gmid::lookup $device $corner $temp -length $length -width $width \
+            -fingers $fingers -vds $vds -gmid $gmid} predicted]} {
+        dict set entry failure $predicted
+    } else {
+        dict set entry predicted $predicted
+        set sign [wake::gmid::polarity $device]
+        add_run size_$name [device_netlist $device $corner $temp $length $width $fingers $vds \
+            [dict get $predicted vgs]] [join [list op \
+            "let id_a = [expr {-$sign}] * i(vd)" "let gm_s = [opvar $device gm]" \
+            {echo "id_a = $&id_a"} {echo "gm_s = $&gm_s"}] \n]
+    }
+    dict set sizes $name $entry
+}
+
+# g_m2nd: second difference of a fine sweep at the table's gate voltage
+set curvature {
+    nmos {sg13_lv_nmos tt 27 0.5 100 10 0.85 22}
+    pmos {sg13_lv_pmos tt 27 1.7 8 2 0.55 16}
+}
+set step 0.005
+foreach {name point} $curvature {
+    lassign $point device corner temp length width fingers vds gmid
+    set predicted [wake::gmid::lookup $device $corner $temp -length $length -width $width \
+        -fingers $fingers -vds $vds -gmid $gmid]
+    dict set curvature $name [list $point $predicted]
+    set sign [wake::gmid::polarity $device]
+    set vgs [dict get $predicted vgs]
+    add_run gm2_$name "[device_netlist $device $corner $temp $length $width $fingers $vds $vgs]\n.option reltol=1e-6 abstol=1e-15" \
+        [join [list "dc vg [expr {$sign * ($vgs - $step)}] [expr {$sign * ($vgs + $step)}] [expr {$sign * $step}]" \
+            "let id_a = [expr {-$sign}] * i(vd)" \
+            "let gm2 = (id_a\[2\] - 2 * id_a\[1\] + id_a\[0\]) / (2 * $step * $step)" \
+            {echo "gm2 = $&gm2"}] \n]
+}
+
+# output conductance, gate capacitance and drain noise at one point each
+set point {sg13_lv_nmos ss -40 0.6 24 4 0.45 18}
+lassign $point device corner temp length width fingers vds gmid
+set small [wake::gmid::lookup $device $corner $temp -length $length -width $width \
+    -fingers $fingers -vds $vds -gmid $gmid]
+set vgs [dict get $small vgs]
+add_run gds "[device_netlist $device $corner $temp $length $width $fingers $vds $vgs]\n.option reltol=1e-6 abstol=1e-15" \
+    [join [list "dc vd [expr {$vds - 0.005}] [expr {$vds + 0.005}] 0.005" \
+        "let gds = (i(vd)\[0\] - i(vd)\[2\]) / 0.01" {echo "gds = $&gds"}] \n]
+add_run cgg [device_netlist $device $corner $temp $length $width $fingers $vds $vgs] \
+    [join [list "ac lin 1 1meg 1meg" "let cgg = abs(imag(i(vg))) / (2 * pi * 1e6)" {echo "cgg = $&cgg"}] \n]
+
+set noisePoints {
+    nmos {sg13_lv_nmos tt 85 0.35 20 2 0.7 20}
+    pmos {sg13_lv_pmos ff 27 2.4 6 1 0.3 12}
+}
+foreach {name where} $noisePoints {
+    lassign $where device corner temp length width fingers vds gmid
+    set predicted [wake::gmid::lookup $device $corner $temp -length $length -width $width \
+        -fingers $fingers -vds $vds -gmid $gmid]
+    dict set noisePoints $name [list $where $predicted]
+    add_run noise_$name [device_netlist $device $corner $temp $length $width $fingers $vds \
+        [dict get $predicted vgs] [list "hout out 0 vd 1"]] \
+        [join [list "noise v(out) vg dec 1 10k 100k" "setplot noise1" \
+            "let noise_10k = onoise_spectrum\[0\] ^ 2" "let noise_100k = onoise_spectrum\[1\] ^ 2" \
+            {echo "noise_10k = $&noise_10k"} {echo "noise_100k = $&noise_100k"}] \n]
+}
+
+# threshold and saturation voltage at a grid point
+set grid {sg13_lv_pmos fs 85 0.5 10 1 0.6 0.4}
+lassign $grid device corner temp length width fingers vds vgs
+add_run grid [device_netlist $device $corner $temp $length $width $fingers $vds $vgs] \
+    [join [list op "let vth = [opvar $device vth]" "let vdsat = [opvar $device vdss]" \
+        {echo "vth = $&vth"} {echo "vdsat = $&vdsat"}] \n]
+
+# off-state leakage of a minimum nmos at ff, 85 C
+foreach vds {0.6 1.2} {
+    add_run leakage_$vds [device_netlist sg13_lv_nmos ff 85 0.13 0.15 1 $vds 0] \
+        [join [list op "let id_a = -i(vd)" {echo "id_a = $&id_a"}] \n]
+}
+
+set results [wake::ngspice::launch [dict values $runs]]
+
+# the twenty sizes as a table
+set summary [list [format "%-20s %-13s %6s %9s %9s %7s %9s %9s %7s" size device corner \
+    "id table" "id sim" error "gm table" "gm sim" error]]
+dict for {name entry} $sizes {
+    set label "[dict get $entry corner] [dict get $entry temp]"
+    if {[dict exists $entry failure]} {
+        lappend summary [format "%-20s %-13s %6s lookup failed: %s" $name [dict get $entry device] \
+            $label [dict get $entry failure]]
+        continue
+    }
+    if {[catch {result size_$name} simulated]} {
+        dict set sizes $name failure $simulated
+        lappend summary [format "%-20s %-13s %6s simulation failed" $name [dict get $entry device] $label]
+        continue
+    }
+    dict set sizes $name simulated $simulated
+    set predicted [dict get $entry predicted]
+    lappend summary [format "%-20s %-13s %6s %7.3f uA %6.3f uA %+6.1f%% %6.1f uS %6.1f uS %+6.1f%%" \
+        $name [dict get $entry device] $label \
+        [expr {[dict get $predicted id] * 1e6}] [expr {[dict get $simulated id_a] * 1e6}] \
+        [expr {100 * [relative_error [dict get $predicted id] [dict get $simulated id_a]]}] \
+        [expr {[dict get $predicted gm] * 1e6}] [expr {[dict get $simulated gm_s] * 1e6}] \
+        [expr {100 * [relative_error [dict get $predicted gm] [dict get $simulated gm_s]]}]]
+}
+puts [outputChannel] "gm/ID tables against direct operating points (limit 10 %):"
+puts [outputChannel] [join $summary \n]
+
+foreach name [dict keys $sizes] {
+    test gmid-size-$name "table drain current and gm of $name within 10 % of ngspice" -body {
+        set entry [dict get $sizes $name]
+        if {[dict exists $entry failure]} {
+            return -code error [dict get $entry failure]
+        }
+        set predicted [dict get $entry predicted]
+        set simulated [dict get $entry simulated]
+        list [within [dict get $predicted id] [dict get $simulated id_a] 0.10] \
+            [within [dict get $predicted gm] [dict get $simulated gm_s] 0.10]
+    } -result {1 1}
+}
+
+foreach name [dict keys $curvature] {
+    test gmid-gm2-$name "table g_m2nd of the $name point within 10 % of a fine sweep" -body {
+        lassign [dict get $curvature $name] point predicted
+        set simulated [dict get [result gm2_$name] gm2]
+        puts [outputChannel] [format "g_m2nd %s: table %.4g A/V2, second difference %.4g A/V2" \
+            $name [dict get $predicted gm2] $simulated]
+        within [dict get $predicted gm2] $simulated 0.10
+    } -result 1
+}
+
+test gmid-gds {table output conductance within 10 % of a drain sweep} -body {
+    set simulated [dict get [result gds] gds]
+    puts [outputChannel] [format "gds: table %.4g S, drain sweep %.4g S" [dict get $small gds] $simulated]
+    within [dict get $small gds] $simulated 0.10
+} -result 1
+
+test gmid-cgg {table gate capacitance within 10 % of an ac run} -body {
+    set simulated [dict get [result cgg] cgg]
+    puts [outputChannel] [format "cgg: table %.4g F, ac run %.4g F" [dict get $small cgg] $simulated]
+    within [dict get $small cgg] $simulated 0.10
+} -result 1
+
+foreach name [dict keys $noisePoints] {
+    test gmid-noise-$name "table drain noise of the $name point within 10 % of a noise run" -body {
+        lassign [dict get $noisePoints $name] where predicted
+        set simulated [result noise_$name]
+        puts [outputChannel] [format "drain noise %s: table %.4g and %.4g A2/Hz, noise run %.4g and %.4g A2/Hz" \
+            $name [dict get $predicted noise_10k] [dict get $predicted noise_100k] \
+            [dict get $simulated noise_10k] [dict get $simulated noise_100k]]
+        list [within [dict get $predicted noise_10k] [dict get $simulated noise_10k] 0.10] \
+            [within [dict get $predicted noise_100k] [dict get $simulated noise_100k] 0.10]
+    } -result {1 1}
+}
+
+test gmid-threshold {table threshold and saturation voltage equal an operating point at a grid point} -body {
+    lassign $grid device corner temp length width fingers vds vgs
+    set predicted [wake::gmid::lookup $device $corner $temp -length $length -width $width \
+        -fingers $fingers -vds $vds -vgs $vgs]
+    set simulated [result grid]
+    list [within [dict get $predicted vth] [dict get $simulated vth] 0.01] \
+        [within [dict get $predicted vdsat] [dict get $simulated vdsat] 0.01]
+} -result {1 1}
+
+foreach vds {0.6 1.2} {
+    test gmid-leakage-$vds "off-state leakage of a minimum nmos at ff, 85 C, vds $vds V within 10 %" -body {
+        set predicted [wake::gmid::lookup sg13_lv_nmos ff 85 -length 0.13 -width 0.15 -vds $vds -vgs 0]
+        set simulated [dict get [result leakage_$vds] id_a]
+        puts [outputChannel] [format "leakage at vds %s V: table %.4g A, operating point %.4g A" \
+            $vds [dict get $predicted ioff] $simulated]
+        list [within [dict get $predicted ioff] $simulated 0.10] [within [dict get $predicted id] $simulated 0.10]
+    } -result {1 1}
+}
+
+# lookups just past each edge of a real table
+set edge {sg13_lv_nmos tt 27}
+set inside {-length 0.5 -width 10 -fingers 1 -vds 0.6 -vgs 0.5}
+foreach {name change message} {
+    length-low {-length 0.129} {length 0.129 um is below the least length of the table, 0.13 um (sg13_lv_nmos tt 27 C)}
+    length-high {-length 8.01} {length 8.01 um is above the greatest length of the table, 8 um (sg13_lv_nmos tt 27 C)}
+    finger-low {-width 0.298 -fingers 2} {finger width 0.149 um is below the least finger width of the table, 0.15 um (sg13_lv_nmos tt 27 C)}
+    finger-high {-width 10.1} {finger width 10.1 um is above the greatest finger width of the table, 10 um (sg13_lv_nmos tt 27 C)}
+    vds-low {-vds 0.049} {vds 0.049 V is below the least vds of the table, 0.05 V (sg13_lv_nmos tt 27 C)}
+    vds-high {-vds 1.201} {vds 1.201 V is above the greatest vds of the table, 1.2 V (sg13_lv_nmos tt 27 C)}
+    vgs-low {-vgs -0.001} {gate voltage -0.001 V is below the least gate voltage of the table, 0.000 V (sg13_lv_nmos tt 27 C)}
+    vgs-high {-vgs 1.201} {gate voltage 1.201 V is above the greatest gate voltage of the table, 1.200 V (sg13_lv_nmos tt 27 C)}
+} {
+    test gmid-edge-$name "a lookup just past the edge ($name) fails and names the bound" -body {
+        wake::gmid::lookup {*}$edge {*}[dict merge $inside $change]
+    } -returnCodes error -result $message
+}
+
+test gmid-edge-inside {lookups on each edge of the table succeed} -body {
+    set found {}
+    foreach change {{-length 0.13} {-length 8} {-width 0.15} {-width 10} {-vds 0.05} {-vds 1.2} {-vgs 0} {-vgs 1.2}} {
+        set values [wake::gmid::lookup {*}$edge {*}[dict merge $inside $change]]
+        lappend found [expr {[dict get $values id] > 0}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
+test gmid-edge-gmid {a gm/ID past either end of the curve fails} -body {
+    set options [dict remove $inside -vgs]
+    set low [lindex [dict get [wake::gmid::load {*}$edge] blocks [list 0.5 10 0.6]] end 2]
+    list [catch {wake::gmid::lookup {*}$edge {*}$options -gmid 40} high] $high \
+        [catch {wake::gmid::lookup {*}$edge {*}$options -gmid [expr {$low * 0.99}]} below] \
+        [string match "gm/ID * 1/V is below the least gm/ID of the block, $low 1/V at the greatest gate voltage *" $below]
+} -match glob -result {1 {gm/ID 40 1/V is above the greatest gm/ID of the block, * 1/V (sg13_lv_nmos tt 27 C)} 1 1}
+
+test gmid-no-temperature {a temperature without a table fails} -body {
+    wake::gmid::lookup sg13_lv_nmos tt 26 {*}$inside
+} -returnCodes error -match glob -result {no table for sg13_lv_nmos tt 26 C (*sg13_lv_nmos_tt_26C.csv)}
+
+test gmid-options {a lookup with both or neither of -vgs and -gmid fails} -body {
+    list [catch {wake::gmid::lookup {*}$edge {*}$inside -gmid 10} both] $both \
+        [catch {wake::gmid::lookup {*}$edge {*}[dict remove $inside -vgs]} neither] $neither
+} -result {1 {give exactly one of -vgs and -gmid} 1 {give exactly one of -vgs and -gmid}}
+
+# picks and brackets
+test gmid-greatest {the greatest value is found in either order} -body {
+    list [wake::gmid::greatest {3 9}] [wake::gmid::greatest {9 3}] [wake::gmid::greatest {1 4 2}] \
+        [wake::gmid::greatest {2 1 4}]
+} -result {1 0 1 2}
+
+proc fraction_of {args} {
+    lassign [wake::gmid::bracket {*}$args] low high fraction
+    list $low $high [format %.4f $fraction]
+}
+
+test gmid-bracket {grid values around a point, linear and logarithmic, on grids written as integers} -body {
+    list [fraction_of {0.1 0.2 0.4} 0.3 x um t] [fraction_of {0.1 0.2 0.4} 0.3 x um t log] \
+        [fraction_of {1 2 4 8} 5 x um t log] [fraction_of {1 2 4 8} 5 x um t] \
+        [fraction_of {0.1 0.2 0.4} 0.2 x um t] [fraction_of {0.1 0.2 0.4} 0.4 x um t]
+} -result {{1 2 0.5000} {1 2 0.5850} {2 3 0.3219} {2 3 0.2500} {1 1 0.0000} {2 2 0.0000}}
+
+# interpolation against a hand calculation on a synthetic table
+set synthetic [file join $work synthetic]
+foreach order {ascending descending} {
+    file mkdir [file join $synthetic $order]
+    exec [info nameofexecutable] [file join $root tests cases gmid synthetic.tcl] \
+        [file join $synthetic $order sg13_lv_nmos_tt_27C.csv] $order
+}
+
+proc synthetic_lookup {folder args} {
+    set saved $wake::gmid::tables
+    set wake::gmid::tables $folder
+    wake::gmid::forget
+    try {
+        return [wake::gmid::lookup sg13_lv_nmos tt 27 {*}$args]
+    } finally {
+        set wake::gmid::tables $saved
+        wake::gmid::forget
+    }
+}
+
+# between grid points in every axis: length 1 um, finger 2 um, vds 0.4 V, gm/ID 22.5 (vgs 0.15 V)
+set current [expr {2 * 1e-6 * pow(2, 1.5) * 0.5 * exp(0.4) * sqrt(2)}]
+set expected [dict create vgs 0.15 id $current gm [expr {22.5 * $current}] gds_id 1.4 gm2_id 85.0 \
+    cgg 4e-15 noise_10k [expr {1e-22 * $current / 1e-6}] vdsat 0.115 vth [expr {0.3 + 0.05 * log(2)}] ioff 1e-12]
+foreach order {ascending descending} {
+    test gmid-interpolation-$order "lookup between grid points equals the closed form ($order rows)" -body {
+        set values [synthetic_lookup [file join $synthetic $order] -length 1 -width 2 -vds 0.4 -gmid 22.5]
+        set wrong {}
+        dict for {key value} $expected {
+            if {![within [dict get $values $key] $value 1e-9]} {
+                lappend wrong $key [dict get $values $key] $value
+            }
+        }
+        set wrong
+    } -result {}
+}
+
+# damaged copies of the synthetic table
+set damage [file join $work damaged]
+proc damaged {name edit} {
+    set folder [file join $::damage $name]
+    file mkdir $folder
+    set in [open [file join $::synthetic ascending sg13_lv_nmos_tt_27C.csv]]
+    set lines [split [string trimright [read $in] \n] \n]
+    close $in
+    set out [open [file join $folder sg13_lv_nmos_tt_27C.csv] w]
+    puts -nonewline $out [apply [list lines $edit] $lines]
+    close $out
+    return $folder
+}
+foreach {name edit message} {
+    truncated-line {join [lreplace $lines end end [string range [lindex $lines end] 0 20]] \n}
+        {*line 34 has * fields, not 14}
+    truncated-block {join [lrange $lines 0 end-2] \n}
+        {*has 2 gate voltages at length 2 um, finger width 4 um, vds 0.6 V, not the 4 of the first block}
+    garbled-number {join [lreplace $lines 5 5 [join [lreplace [split [lindex $lines 5] ,] 4 4 1.2e-6x] ,]] \n}
+        {*line 6 holds "1.2e-6x", which is no number}
+    not-finite {join [lreplace $lines 7 7 [regsub {,[^,]*$} [lindex $lines 7] ,nan]] \n}
+        {*line 8 holds a value that is not finite}
+    no-generator {join [lrange $lines 1 end] \n}
+        {*does not begin with the line that names its generator}
+    wrong-header {join [lreplace $lines 1 1 [string map {vgs_v vg_v} [lindex $lines 1]]] \n}
+        {*has the header "*", not the table's columns}
+    no-rows {join [lrange $lines 0 1] \n}
+        {*holds no rows}
+    empty {string cat ""}
+        {*does not begin with the line that names its generator}
+} {
+    test gmid-damaged-$name "a damaged table ($name) fails" -body {
+        synthetic_lookup [damaged $name $edit] -length 1 -width 2 -vds 0.4 -vgs 0.1
+    } -returnCodes error -match glob -result $message
+}
+
+test gmid-missing-table {a missing table fails} -body {
+    synthetic_lookup [file join $work nothing] -length 1 -width 2 -vds 0.4 -vgs 0.1
+} -returnCodes error -match glob -result {no table for sg13_lv_nmos tt 27 C (*)}
+
+# every built table is whole
+test gmid-tables-complete {every table of the build loads with its full grid} -body {
+    set wrong {}
+    foreach device $wake::gmid::devices {
+        foreach corner $wake::gmid::corners {
+            foreach temp $wake::gmid::temperatures {
+                if {[catch {wake::gmid::load $device $corner $temp} table]} {
+                    lappend wrong $table
+                    continue
+                }
+                set shape [list [llength [dict get $table lengths]] [llength [dict get $table fingers]] \
+                    [llength [dict get $table drains]] [llength [dict get $table gates]]]
+                if {$shape ne [list [llength $wake::gmid::lengths] [llength $wake::gmid::fingerWidths] \
+                        [llength $wake::gmid::drains] [expr {round($wake::gmid::gateTop / $wake::gmid::gateStep) + 1}]]} {
+                    lappend wrong "[wake::gmid::name $device $corner $temp]: grid $shape"
+                }
+                wake::gmid::forget
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+cleanupTests

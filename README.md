@@ -8,11 +8,37 @@ The cell `wakeup_fe` is described in `design/wakeup_fe.spice`. Its layout is gen
 
 | command | does |
 |---|---|
-| `make` | builds every netlist and layout from source into `build/` |
+| `make` | builds the gm/ID tables and every netlist and layout from source into `build/` |
+| `bin/wake tables` | sweeps the gm/ID tables alone (`make tables` calls it) |
 | `make test` | runs the tests and prints `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/wakeup_fe.toml` on what `make` built |
 
 `PDK_ROOT` must point at the process kits. `.ci/run` installs what is missing, runs `make test`, builds everything, runs sign-off whole and prints the open list.
+
+## Sizing tool
+
+The sizing tool is the Tcl package `wake` in `lib/wake`, run by `bin/wake` under plain tclsh. It drives ngspice 45 in batch. Each run gets a folder of its own with the kit's `.spiceinit` and `set num_threads=1`, and as many runs go at once as `nproc` reports (or `WAKE_JOBS`). A run that prints an error, stops before the end of its control block or prints a value that is no number is an error.
+
+The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` and `sg13_lv_pmos`, in the sections mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, at -40 °C, 27 °C and 85 °C. One CSV per device, section and temperature is written to `build/gmid/` (for example `sg13_lv_nmos_ff_85C.csv`), with source and bulk at 0 V and every voltage and current as a magnitude. Each table is a grid of single-finger devices.
+
+| axis | values |
+|---|---|
+| length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8 µm |
+| finger width | 0.15, 0.5, 1, 2, 5, 10 µm |
+| drain voltage | 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2 V |
+| gate voltage | 0 V to 1.2 V in 10 mV steps |
+
+| column | unit | meaning |
+|---|---|---|
+| `id_a_per_um` | A/µm | drain current per finger width |
+| `gm_over_id_1_per_v`, `gds_over_id_1_per_v` | 1/V | gm/ID and gds/ID |
+| `gm2_over_id_1_per_v2` | 1/V² | g_m2nd/ID, where g_m2nd is half the second derivative of the drain current in the gate voltage |
+| `cgg_f_per_um` | F/µm | gate capacitance, intrinsic and both overlaps |
+| `noise_10khz_a2_per_hz_um`, `noise_100khz_a2_per_hz_um` | A²/(Hz·µm) | drain noise current density, flicker and thermal |
+| `vdsat_v`, `vth_v` | V | saturation and threshold voltage of the model |
+| `ioff_a_per_um` | A/µm | drain current at zero gate voltage and the row's drain voltage |
+
+`wake::gmid::lookup` takes a device, section, temperature, length, total width, finger count and drain voltage, and either a gate voltage or a gm/ID on the falling side of the gm/ID curve. It interpolates in gate voltage (or gm/ID), linearly in drain voltage and logarithmically in finger width and length, and returns the figures of the whole device. A request outside the grid is an error that names the bound.
 
 ## Sign-off
 
