@@ -47,28 +47,36 @@ proc result {name} {
     return [wake::ngspice::check $folder $code $output]
 }
 
-# twenty sizes: the table's gate voltage, drain current and gm
-set sizes {}
-set channel [open [file join $root tests cases gmid_sizes.csv]]
-gets $channel
-while {[gets $channel line] >= 0} {
-    if {[string trim $line] eq ""} continue
-    lassign [split $line ,] name device corner temp length width fingers vds gmid
-    set entry [dict create device $device corner $corner temp $temp length $length width $width \
-        fingers $fingers vds $vds gmid $gmid]
-    if {[catch {wake::gmid::lookup $device $corner $temp -length $length -width $width \
-            -fingers $fingers -vds $vds -gmid $gmid} predicted]} {
-        dict set entry failure $predicted
-    } else {
-        dict set entry predicted $predicted
-        set sign [wake::gmid::polarity $device]
-        add_run size_$name [device_netlist $device $corner $temp $length $width $fingers $vds \
-            [dict get $predicted vgs]] [join [list op \
-            "let id_a = [expr {-$sign}] * i(vd)" "let gm_s = [opvar $device gm]" \
-            {echo "id_a = $&id_a"} {echo "gm_s = $&gm_s"}] \n]
+# Sizes are looked up by gm/ID and simulated at the table's gate voltage. The twenty
+# sizes are the fixed set; the probe cases are points where a random probe found the table weak.
+proc read_sizes {file} {
+    set sizes {}
+    set channel [open $file]
+    gets $channel
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        lassign [split $line ,] name device corner temp length width fingers vds gmid
+        set entry [dict create device $device corner $corner temp $temp length $length width $width \
+            fingers $fingers vds $vds gmid $gmid]
+        if {[catch {wake::gmid::lookup $device $corner $temp -length $length -width $width \
+                -fingers $fingers -vds $vds -gmid $gmid} predicted]} {
+            dict set entry failure $predicted
+        } else {
+            dict set entry predicted $predicted
+            set sign [wake::gmid::polarity $device]
+            add_run size_$name [device_netlist $device $corner $temp $length $width $fingers $vds \
+                [dict get $predicted vgs]] [join [list op "ac lin 1 1meg 1meg" \
+                "let id_a = [expr {-$sign}] * op1.i(vd)" "let gm_s = op1.[opvar $device gm]" \
+                "let cgg_f = abs(imag(ac1.i(vg))) / (2 * pi * 1e6)" \
+                {echo "id_a = $&id_a"} {echo "gm_s = $&gm_s"} {echo "cgg_f = $&cgg_f"}] \n]
+        }
+        dict set sizes $name $entry
     }
-    dict set sizes $name $entry
+    close $channel
+    return $sizes
 }
+set sizes [read_sizes [file join $root tests cases gmid_sizes.csv]]
+set probes [read_sizes [file join $root tests cases gmid_probe.csv]]
 
 # g_m2nd: second difference of a fine sweep at the table's gate voltage
 set curvature {
@@ -133,32 +141,38 @@ foreach vds {0.6 1.2} {
 
 set results [wake::ngspice::launch [dict values $runs]]
 
-# the twenty sizes as a table
-set summary [list [format "%-20s %-13s %6s %9s %9s %7s %9s %9s %7s" size device corner \
-    "id table" "id sim" error "gm table" "gm sim" error]]
-dict for {name entry} $sizes {
-    set label "[dict get $entry corner] [dict get $entry temp]"
-    if {[dict exists $entry failure]} {
-        lappend summary [format "%-20s %-13s %6s lookup failed: %s" $name [dict get $entry device] \
-            $label [dict get $entry failure]]
-        continue
+proc summarise {variable title} {
+    upvar #0 $variable sizes
+    set summary [list [format "%-22s %-13s %6s %9s %9s %7s %9s %9s %7s %7s" size device corner \
+        "id table" "id sim" error "gm table" "gm sim" error "cgg"]]
+    dict for {name entry} $sizes {
+        set label "[dict get $entry corner] [dict get $entry temp]"
+        if {[dict exists $entry failure]} {
+            lappend summary [format "%-22s %-13s %6s lookup failed: %s" $name [dict get $entry device] \
+                $label [dict get $entry failure]]
+            continue
+        }
+        if {[catch {result size_$name} simulated]} {
+            dict set sizes $name failure $simulated
+            lappend summary [format "%-22s %-13s %6s simulation failed" $name [dict get $entry device] $label]
+            continue
+        }
+        dict set sizes $name simulated $simulated
+        set predicted [dict get $entry predicted]
+        lappend summary [format "%-22s %-13s %6s %7.3f uA %6.3f uA %+6.1f%% %6.1f uS %6.1f uS %+6.1f%% %+6.1f%%" \
+            $name [dict get $entry device] $label \
+            [expr {[dict get $predicted id] * 1e6}] [expr {[dict get $simulated id_a] * 1e6}] \
+            [expr {100 * [relative_error [dict get $predicted id] [dict get $simulated id_a]]}] \
+            [expr {[dict get $predicted gm] * 1e6}] [expr {[dict get $simulated gm_s] * 1e6}] \
+            [expr {100 * [relative_error [dict get $predicted gm] [dict get $simulated gm_s]]}] \
+            [expr {100 * [relative_error [dict get $predicted cgg] [dict get $simulated cgg_f]]}]]
     }
-    if {[catch {result size_$name} simulated]} {
-        dict set sizes $name failure $simulated
-        lappend summary [format "%-20s %-13s %6s simulation failed" $name [dict get $entry device] $label]
-        continue
-    }
-    dict set sizes $name simulated $simulated
-    set predicted [dict get $entry predicted]
-    lappend summary [format "%-20s %-13s %6s %7.3f uA %6.3f uA %+6.1f%% %6.1f uS %6.1f uS %+6.1f%%" \
-        $name [dict get $entry device] $label \
-        [expr {[dict get $predicted id] * 1e6}] [expr {[dict get $simulated id_a] * 1e6}] \
-        [expr {100 * [relative_error [dict get $predicted id] [dict get $simulated id_a]]}] \
-        [expr {[dict get $predicted gm] * 1e6}] [expr {[dict get $simulated gm_s] * 1e6}] \
-        [expr {100 * [relative_error [dict get $predicted gm] [dict get $simulated gm_s]]}]]
+    puts [outputChannel] "$title (limit 10 % on id and gm; cgg is printed, not judged):"
+    puts [outputChannel] [join $summary \n]
 }
-puts [outputChannel] "gm/ID tables against direct operating points (limit 10 %):"
-puts [outputChannel] [join $summary \n]
+
+summarise sizes "gm/ID tables against direct operating points, twenty sizes"
+summarise probes "gm/ID tables against direct operating points, probe cases"
 
 foreach name [dict keys $sizes] {
     test gmid-size-$name "table drain current and gm of $name within 10 % of ngspice" -body {
@@ -171,6 +185,26 @@ foreach name [dict keys $sizes] {
         list [within [dict get $predicted id] [dict get $simulated id_a] 0.10] \
             [within [dict get $predicted gm] [dict get $simulated gm_s] 0.10]
     } -result {1 1}
+}
+
+foreach name [dict keys $probes] {
+    test gmid-probe-$name "table drain current and gm of probe case $name within 10 % of ngspice" -body {
+        set entry [dict get $probes $name]
+        if {[dict exists $entry failure]} {
+            return -code error [dict get $entry failure]
+        }
+        set predicted [dict get $entry predicted]
+        set simulated [dict get $entry simulated]
+        list [within [dict get $predicted id] [dict get $simulated id_a] 0.10] \
+            [within [dict get $predicted gm] [dict get $simulated gm_s] 0.10]
+    } -result {1 1}
+}
+
+foreach name {fingers_near_peak fingers_short} {
+    test gmid-probe-cgg-$name "table gate capacitance of the eight-finger probe case $name within 10 % of an ac run" -body {
+        set entry [dict get $probes $name]
+        within [dict get $entry predicted cgg] [dict get $entry simulated cgg_f] 0.10
+    } -result 1
 }
 
 foreach name [dict keys $curvature] {

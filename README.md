@@ -24,7 +24,7 @@ The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` a
 | axis | values |
 |---|---|
 | length | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8 µm |
-| finger width | 0.15, 0.5, 1, 2, 5, 10 µm |
+| finger width | 0.15, 0.2, 0.3, 0.5, 1, 2, 5, 10 µm |
 | drain voltage | 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2 V |
 | gate voltage | 0 V to 1.2 V in 10 mV steps |
 
@@ -39,6 +39,8 @@ The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` a
 | `ioff_a_per_um` | A/µm | drain current at zero gate voltage and the row's drain voltage |
 
 `wake::gmid::lookup` takes a device, section, temperature, length, total width, finger count and drain voltage, and either a gate voltage or a gm/ID on the falling side of the gm/ID curve. It interpolates in gate voltage (or gm/ID), linearly in drain voltage and logarithmically in finger width and length, and returns the figures of the whole device. A request outside the grid is an error that names the bound.
+
+Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fingers narrower than 0.2 µm at lengths under 0.18 µm read up to 16 % high in drain current, because the narrow-width effect between the two narrowest grid fingers is not log-linear. The model gives a multi-finger device less overlap capacitance than the sum of its fingers, so the gate capacitance of a device with several fingers reads high (Runs, section gm/ID tables, gives the figures). Near the peak of gm/ID the gate voltage is ill-conditioned, and a few millivolts of error there move the current by 10 % or more.
 
 ## Sign-off
 
