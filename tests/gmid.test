@@ -398,6 +398,57 @@ test gmid-missing-table {a missing table fails} -body {
     synthetic_lookup [file join $work nothing] -length 1 -width 2 -vds 0.4 -vgs 0.1
 } -returnCodes error -match glob -result {no table for sg13_lv_nmos tt 27 C (*)}
 
+# conversion of sweep output on a one-device grid
+proc convert_case {name scale mode} {
+    set folder [file join $::work sweeps $name]
+    exec [info nameofexecutable] [file join $::root tests cases gmid sweep.tcl] $folder $scale $mode
+    set saved [list $wake::gmid::lengths $wake::gmid::fingerWidths $wake::gmid::drains]
+    set wake::gmid::lengths 0.5
+    set wake::gmid::fingerWidths 1
+    set wake::gmid::drains 0.6
+    try {
+        wake::gmid::convert $folder sg13_lv_nmos tt 27 [file join $folder table.csv]
+        set in [open [file join $folder table.csv]]
+        set lines [split [string trim [read $in]] \n]
+        close $in
+        return $lines
+    } finally {
+        lassign $saved wake::gmid::lengths wake::gmid::fingerWidths wake::gmid::drains
+    }
+}
+
+test gmid-convert-row {a converted row equals the hand calculation} -body {
+    # vgs 0.3 V: id 0.25 uA, gm 1 uS, g_m2nd 1 uA/V2, cgg 2.7 fF, noise 2.5e-19 A2 / f + 4e-24 A2/Hz
+    lindex [convert_case hand 1.0 whole] 32
+} -result {0.5,1,0.6,0.300,2.5e-07,4,0.02,4,2.7e-15,2.9e-23,6.5e-24,0.12,0.35,4e-08}
+
+test gmid-convert-slope-inside {a model gm 4 % off the slope of the drain current passes} -body {
+    llength [convert_case inside 1.04 whole]
+} -result 123
+
+test gmid-convert-slope-outside {a model gm 6 % off the slope of the drain current fails} -body {
+    convert_case outside 1.06 whole
+} -returnCodes error -match glob -result {sg13_lv_nmos L 0.5 um W 1 um at vds 0.6 V: gm * S against a slope of * S}
+
+test gmid-convert-slope-low {a model gm 6 % under the slope of the drain current fails} -body {
+    convert_case low 0.94 whole
+} -returnCodes error -match glob -result {sg13_lv_nmos L 0.5 um W 1 um at vds 0.6 V: gm * S against a slope of * S}
+
+test gmid-convert-short-row {a sweep row with a value missing fails} -body {
+    convert_case short 1.0 short-row
+} -returnCodes error -match glob -result {sweep output *sweep_0.6_0 has a row of 10 values under 11 names}
+
+test gmid-convert-missing {a missing sweep output fails} -body {
+    convert_case missing 1.0 missing
+} -returnCodes error -match glob -result {sweep output *sweep_0.6_0 is missing}
+
+test gmid-table-nokit-section {a table of a corner section that the kit lacks fails and writes no table} -body {
+    set wake [file join $root bin wake]
+    list [catch {exec [info nameofexecutable] $wake table sg13_lv_nmos nokit 27} message] \
+        [string match "*wake table: ngspice failed in *" $message] \
+        [file exists [wake::gmid::path sg13_lv_nmos nokit 27]]
+} -result {1 1 0}
+
 # every built table is whole
 test gmid-tables-complete {every table of the build loads with its full grid} -body {
     set wrong {}
