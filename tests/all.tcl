@@ -26,6 +26,10 @@ tcltest::configure -file *.test
 # each file runs in a child interpreter; counts come back through the output file
 tcltest::runAllTests
 
+# the last lines, among them those of files that crashed, are still buffered here
+catch {flush [tcltest::outputChannel]}
+catch {flush [tcltest::errorChannel]}
+
 set channel [open $outFile]
 set text [read $channel]
 close $channel
@@ -42,15 +46,26 @@ if {![regexp -line {^all\.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+
 if {$skipped > 0} {
     puts "$skipped tests were skipped, and a skipped test counts as a failure"
 }
-if {[regexp -line {^Test files exiting with errors:} $text]} {
+if {[regexp -line {^Test files exiting with errors:|^Test file error:} $text]} {
     puts "test files ended with errors"
     set failed [expr {max($failed, 1)}]
+}
+
+# a listed miss must fail on its value, never on an error
+set erred {}
+foreach name [lsort -unique $failedNames] {
+    set start [string first "==== $name " $text]
+    set end [string first "==== $name FAILED" $text $start]
+    if {$start >= 0 && $end > $start
+            && [string first "---- Test generated error" [string range $text $start $end]] >= 0} {
+        lappend erred $name
+    }
 }
 
 set unlisted {}
 set listed {}
 foreach name [lsort -unique $failedNames] {
-    if {[dict exists $misses $name]} {
+    if {[dict exists $misses $name] && $name ni $erred} {
         lappend listed $name
     } else {
         lappend unlisted $name
@@ -65,7 +80,11 @@ foreach name [dict keys $misses] {
     }
 }
 foreach name $unlisted {
-    puts "unlisted failure: $name"
+    if {$name in $erred && [dict exists $misses $name]} {
+        puts "listed miss ended in an error: $name"
+    } else {
+        puts "unlisted failure: $name"
+    }
 }
 puts "$passed passed, $failed failed ([llength $listed] listed misses)"
 exit [expr {[llength $unlisted] > 0 || $failed > [llength $listed] || $skipped > 0}]

@@ -126,6 +126,10 @@ foreach {name where} $noisePoints {
             {echo "noise_10k = $&noise_10k"} {echo "noise_100k = $&noise_100k"}] \n]
 }
 
+# triode current between two drain voltages of the grid
+set triode {sg13_lv_nmos tt 27 0.5 10 1 0.075 1.0}
+add_run triode [device_netlist {*}$triode] [join [list op "let id_a = -i(vd)" {echo "id_a = $&id_a"}] \n]
+
 # threshold and saturation voltage at a grid point
 set grid {sg13_lv_pmos fs 85 0.5 10 1 0.6 0.4}
 lassign $grid device corner temp length width fingers vds vgs
@@ -171,6 +175,10 @@ proc summarise {variable title} {
     puts [outputChannel] [join $summary \n]
 }
 
+test gmid-size-count {the fixed set holds twenty sizes and the probe set seven} -body {
+    list [dict size $sizes] [dict size $probes]
+} -result {20 7}
+
 summarise sizes "gm/ID tables against direct operating points, twenty sizes"
 summarise probes "gm/ID tables against direct operating points, probe cases"
 
@@ -200,10 +208,27 @@ foreach name [dict keys $probes] {
     } -result {1 1}
 }
 
+# the listed probe misses must not grow
+foreach name [dict keys $probes] {
+    test gmid-probe-bound-$name "table drain current and gm of probe case $name within 25 % of ngspice" -body {
+        set entry [dict get $probes $name]
+        if {[dict exists $entry failure]} {
+            return -code error [dict get $entry failure]
+        }
+        list [within [dict get $entry predicted id] [dict get $entry simulated id_a] 0.25] \
+            [within [dict get $entry predicted gm] [dict get $entry simulated gm_s] 0.25]
+    } -result {1 1}
+}
+
 foreach name {fingers_near_peak fingers_short} {
     test gmid-probe-cgg-$name "table gate capacitance of the eight-finger probe case $name within 10 % of an ac run" -body {
         set entry [dict get $probes $name]
         within [dict get $entry predicted cgg] [dict get $entry simulated cgg_f] 0.10
+    } -result 1
+
+    test gmid-probe-cgg-bound-$name "table gate capacitance of the eight-finger probe case $name within 50 % of an ac run" -body {
+        set entry [dict get $probes $name]
+        within [dict get $entry predicted cgg] [dict get $entry simulated cgg_f] 0.50
     } -result 1
 }
 
@@ -240,6 +265,15 @@ foreach name [dict keys $noisePoints] {
             [within [dict get $predicted noise_100k] [dict get $simulated noise_100k] 0.10]
     } -result {1 1}
 }
+
+test gmid-triode {table drain current in triode between grid drain voltages within 3 % of an operating point} -body {
+    lassign $triode device corner temp length width fingers vds vgs
+    set predicted [wake::gmid::lookup $device $corner $temp -length $length -width $width \
+        -fingers $fingers -vds $vds -vgs $vgs]
+    set simulated [dict get [result triode] id_a]
+    puts [outputChannel] [format "triode at vds %s V: table %.4g A, operating point %.4g A" $vds [dict get $predicted id] $simulated]
+    within [dict get $predicted id] $simulated 0.03
+} -result 1
 
 test gmid-threshold {table threshold and saturation voltage equal an operating point at a grid point} -body {
     lassign $grid device corner temp length width fingers vds vgs
@@ -293,7 +327,25 @@ test gmid-edge-gmid {a gm/ID past either end of the curve fails} -body {
     list [catch {wake::gmid::lookup {*}$edge {*}$options -gmid 40} high] $high \
         [catch {wake::gmid::lookup {*}$edge {*}$options -gmid [expr {$low * 0.99}]} below] \
         [string match "gm/ID * 1/V is below the least gm/ID of the block, $low 1/V at the greatest gate voltage *" $below]
-} -match glob -result {1 {gm/ID 40 1/V is above the greatest gm/ID of the block, * 1/V (sg13_lv_nmos tt 27 C)} 1 1}
+} -match glob -result {1 {gm/ID 40 1/V is above the greatest gm/ID of the block, * 1/V (sg13_lv_nmos tt 27 C, length 0.5 um, finger width 10 um, vds 0.6 V)} 1 1}
+
+test gmid-edge-peak {a gm/ID just past the peak of one block fails and names that block} -body {
+    set options [dict remove $inside -vgs]
+    set peak [tcl::mathfunc::max {*}[lmap row [dict get [wake::gmid::load {*}$edge] blocks [list 0.5 10 0.6]] {lindex $row 2}]]
+    list [catch {wake::gmid::lookup {*}$edge {*}$options -gmid [expr {$peak * 0.999}]}] \
+        [catch {wake::gmid::lookup {*}$edge {*}$options -gmid [expr {$peak * 1.001}]} message] $message
+} -match glob -result {0 1 {gm/ID * 1/V is above the greatest gm/ID of the block, * 1/V (sg13_lv_nmos tt 27 C, length 0.5 um, finger width 10 um, vds 0.6 V)}}
+
+foreach {name change message} {
+    fingers-zero {-fingers 0} {-fingers must be a positive integer, not "0"}
+    width-zero {-width 0} {-width must be a positive number, not "0"}
+    gate-garbled {-vgs 0.5V} {-vgs must be a number, not "0.5V"}
+    unknown {-drain 0.6} {unknown option -drain}
+} {
+    test gmid-option-$name "a lookup with a bad option ($name) fails" -body {
+        wake::gmid::lookup {*}$edge {*}[dict merge $inside $change]
+    } -returnCodes error -result $message
+}
 
 test gmid-no-temperature {a temperature without a table fails} -body {
     wake::gmid::lookup sg13_lv_nmos tt 26 {*}$inside
@@ -342,7 +394,7 @@ proc synthetic_lookup {folder args} {
 }
 
 # between grid points in every axis: length 1 um, finger 2 um, vds 0.4 V, gm/ID 22.5 (vgs 0.15 V)
-set current [expr {2 * 1e-6 * pow(2, 1.5) * 0.5 * exp(0.4) * sqrt(2)}]
+set current [expr {2 * 1e-6 * pow(2, 1.5) * 0.5 * 1.4 * sqrt(2)}]
 set expected [dict create vgs 0.15 id $current gm [expr {22.5 * $current}] gds_id 1.4 gm2_id 85.0 \
     cgg 4e-15 noise_10k [expr {1e-22 * $current / 1e-6}] vdsat 0.115 vth [expr {0.3 + 0.05 * log(2)}] ioff 1e-12]
 foreach order {ascending descending} {
@@ -441,6 +493,22 @@ test gmid-convert-short-row {a sweep row with a value missing fails} -body {
 test gmid-convert-missing {a missing sweep output fails} -body {
     convert_case missing 1.0 missing
 } -returnCodes error -match glob -result {sweep output *sweep_0.6_0 is missing}
+
+test gmid-convert-no-column {a sweep output without one of its vectors fails} -body {
+    convert_case no-column 1.0 no-column
+} -returnCodes error -result {sweep at vds 0.6 has no column @n.xm0_0.nsg13_lv_nmos[sid]}
+
+test gmid-convert-negative-current {a drain current that is not positive fails} -body {
+    convert_case negative 1.0 negative-current
+} -returnCodes error -match glob -result {sg13_lv_nmos L 0.5 um W 1 um: drain current -* A at vgs 0.6 V, vds 0.6 V is not positive}
+
+test gmid-convert-off-grid {a sweep point off the gate grid fails} -body {
+    convert_case off-grid 1.0 off-grid
+} -returnCodes error -match glob -result {sweep at vds 0.6 is off its gate grid (0.602 V at 0.6 V)}
+
+test gmid-convert-not-finite {a value that is not finite fails} -body {
+    convert_case not-finite 1.0 not-finite
+} -returnCodes error -match glob -result {sweep output *sweep_0.6_0 line 63 holds nan, which is no finite number}
 
 test gmid-table-nokit-section {a table of a corner section that the kit lacks fails and writes no table} -body {
     set wake [file join $root bin wake]

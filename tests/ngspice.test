@@ -87,6 +87,26 @@ test ngspice-workers {a garbled worker count fails} -setup {
     unset env(WAKE_JOBS)
 } -returnCodes error -result {WAKE_JOBS must be a positive integer, not "two"}
 
+test ngspice-workers-zero {a worker count of zero fails} -setup {
+    set env(WAKE_JOBS) 0
+} -body {
+    wake::ngspice::workers
+} -cleanup {
+    unset env(WAKE_JOBS)
+} -returnCodes error -result {WAKE_JOBS must be a positive integer, not "0"}
+
+test ngspice-exit-code {a non-zero exit with otherwise clean output fails} -body {
+    wake::ngspice::check [file join $work divider] 1 "v_mid = 0.8\nngspice_end_of_control"
+} -returnCodes error -match glob -result {ngspice exited with 1 in *}
+
+test ngspice-mistyped-command {a command that ngspice does not know fails} -body {
+    wake::ngspice::run [file join $work command] $divider "op\nwrdta out v(mid)"
+} -returnCodes error -match glob -result {ngspice failed in *no such command*}
+
+test ngspice-unwritable {a write to a folder that does not exist fails} -body {
+    wake::ngspice::run [file join $work unwritable] $divider "op\nwrdata nofolder/out v(mid)"
+} -returnCodes error -match glob -result {ngspice failed in *}
+
 test ngspice-parallel {runs share workers and each keeps its own result} -body {
     set folders {}
     foreach ratio {1 2 3 4 5} {

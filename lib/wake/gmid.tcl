@@ -16,7 +16,7 @@ namespace eval wake::gmid {
     variable keys {
         length finger vds vgs id gm_id gds_id gm2_id cgg noise_10k noise_100k vdsat vth ioff
     }
-    # interpolated geometrically where both neighbours are positive
+    # geometric between positive neighbours, except along vds
     variable logKeys {id cgg noise_10k noise_100k ioff}
     variable opVars {gm gds cgg cgsol cgdol vth vdss sfl sid}
 
@@ -46,8 +46,7 @@ proc wake::gmid::label {index finger} {
     return ${index}_$finger
 }
 
-# One deck for a corner section and temperature: a device for every length and
-# finger width, each with its own drain ammeter, swept in gate voltage at each drain voltage.
+# a device per length and finger width, each with a drain ammeter
 proc wake::gmid::sweep_deck {device corner temp} {
     variable lengths
     variable fingerWidths
@@ -108,23 +107,27 @@ proc wake::gmid::read_sweep {file} {
     close $in
     set names [lindex $lines 0]
     set rows {}
+    set number 1
     foreach line [lrange $lines 1 end] {
+        incr number
         if {[llength $line] != [llength $names]} {
             error "sweep output $file has a row of [llength $line] values under [llength $names] names"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "sweep output $file line $number holds $value, which is no finite number"
+            }
+        }
+        if {[regexp -nocase {nan|inf} $line value]} {
+            error "sweep output $file line $number holds $value, which is no finite number"
         }
         lappend rows $line
     }
     return [list $names $rows]
 }
 
-proc wake::gmid::fmt {value} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "value $value in a sweep is no number"
-    }
-    return [format %.6g $value]
-}
 
-# Turns one finished sweep folder into a CSV table.
+# sweep output to table
 proc wake::gmid::convert {folder device corner temp csv} {
     variable lengths
     variable fingerWidths
@@ -178,7 +181,7 @@ proc wake::gmid::convert {folder device corner temp csv} {
                 }
                 set off [expr {$sign * [lindex $block 1 1]}]
 
-                # the model's gm against the slope of the drain current near the top of the sweep
+                # model gm against the current's slope
                 set slope [expr {$sign * ([lindex $block end 1] - [lindex $block end-2 1]) / (2.0 * $gateStep)}]
                 set modelGm [lindex $block end-1 2]
                 if {$slope <= 0 || abs($modelGm / $slope - 1) > 0.05} {
@@ -201,14 +204,15 @@ proc wake::gmid::convert {folder device corner temp csv} {
                     # the kit's flicker exponent (efo) is 1
                     set noise10k [expr {$flicker / 1e4 + $white}]
                     set noise100k [expr {$flicker / 1e5 + $white}]
-                    set record [list $length $finger $drain [format %.3f $nominal]]
-                    foreach value [list [expr {$current / $finger}] [expr {$gm / $current}] \
-                            [expr {$gds / $current}] [expr {$gm2 / $current}] [expr {$cgg / $finger}] \
-                            [expr {$noise10k / $finger}] [expr {$noise100k / $finger}] \
-                            $vdsat $vth [expr {$off / $finger}]] {
-                        lappend record [fmt $value]
+                    set line [format "%s,%s,%s,%.3f,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g" \
+                        $length $finger $drain $nominal [expr {$current / $finger}] [expr {$gm / $current}] \
+                        [expr {$gds / $current}] [expr {$gm2 / $current}] [expr {$cgg / $finger}] \
+                        [expr {$noise10k / $finger}] [expr {$noise100k / $finger}] \
+                        $vdsat $vth [expr {$off / $finger}]]
+                    if {[string match -nocase *n* $line]} {
+                        error "$device L $length um W $finger um at vgs $nominal V, vds $drain V: a value is not finite ($line)"
                     }
-                    puts $out [join $record ,]
+                    puts $out $line
                 }
             }
             incr lengthIndex
@@ -218,7 +222,7 @@ proc wake::gmid::convert {folder device corner temp csv} {
     file rename -force $csv.part $csv
 }
 
-# Sweeps one device at one corner section and temperature into its table.
+# one table
 proc wake::gmid::make_table {device corner temp} {
     variable tables
     variable drains
@@ -231,7 +235,7 @@ proc wake::gmid::make_table {device corner temp} {
     }
 }
 
-# Every table, each made by a child process of bin/wake, as many at once as there are workers.
+# every table, one child process of bin/wake each
 proc wake::gmid::build {{workers 0}} {
     variable tables
     variable devices
@@ -263,7 +267,7 @@ proc wake::gmid::build {{workers 0}} {
     return [expr {[llength $jobs] / 2}]
 }
 
-# Reads and checks one table. Blocks are keyed by length, finger width and drain voltage.
+# read and check one table
 proc wake::gmid::load {device corner temp} {
     variable cache
     variable header
@@ -352,8 +356,7 @@ proc wake::gmid::forget {} {
     array unset cache
 }
 
-# Indices of the two grid values around x and the fraction between them.
-# A value outside the grid is an error that names the bound.
+# neighbours of x in a grid, and the fraction between them
 proc wake::gmid::bracket {grid x what unit table {scale linear}} {
     set least [lindex $grid 0]
     set greatest [lindex $grid end]
@@ -385,27 +388,27 @@ proc wake::gmid::bracket {grid x what unit table {scale linear}} {
     return [list [expr {$count - 1}] [expr {$count - 1}] 0.0]
 }
 
-proc wake::gmid::mix {low high fraction key} {
+proc wake::gmid::mix {low high fraction key scale} {
     variable logKeys
     if {$fraction == 0.0} {
         return $low
     }
-    if {$key in $logKeys && $low > 0 && $high > 0} {
+    if {$scale eq "log" && $key in $logKeys && $low > 0 && $high > 0} {
         return [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
     }
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-proc wake::gmid::blend {lowRecord highRecord fraction} {
+proc wake::gmid::blend {lowRecord highRecord fraction {scale log}} {
     variable keys
     set result {}
     foreach key [lrange $keys 3 end] low $lowRecord high $highRecord {
-        lappend result [mix $low $high $fraction $key]
+        lappend result [mix $low $high $fraction $key $scale]
     }
     return $result
 }
 
-# Index of the greatest value; the first one where several are equal.
+# index of the first greatest value
 proc wake::gmid::greatest {values} {
     set best 0
     set index 0
@@ -418,21 +421,24 @@ proc wake::gmid::greatest {values} {
     return $best
 }
 
-# One block at a gate voltage, or on the falling side of its gm/ID curve.
-proc wake::gmid::at_point {table rows mode target} {
+# a block at a gate voltage, or on the falling side of gm/ID
+proc wake::gmid::at_point {table key mode target} {
+    set rows [dict get $table blocks $key]
     if {$mode eq "vgs"} {
         lassign [bracket [dict get $table gates] $target "gate voltage" V [dict get $table name]] low high fraction
         return [blend [lindex $rows $low] [lindex $rows $high] $fraction]
     }
+    lassign $key length finger drain
+    set where "[dict get $table name], length $length um, finger width $finger um, vds $drain V"
     set ratios [lmap row $rows {lindex $row 2}]
     set peak [greatest $ratios]
     set top [lindex $ratios $peak]
     set bottom [lindex $ratios end]
     if {$target > $top} {
-        error "gm/ID $target 1/V is above the greatest gm/ID of the block, $top 1/V ([dict get $table name])"
+        error "gm/ID $target 1/V is above the greatest gm/ID of the block, $top 1/V ($where)"
     }
     if {$target < $bottom} {
-        error "gm/ID $target 1/V is below the least gm/ID of the block, $bottom 1/V at the greatest gate voltage ([dict get $table name])"
+        error "gm/ID $target 1/V is below the least gm/ID of the block, $bottom 1/V at the greatest gate voltage ($where)"
     }
     set count [llength $ratios]
     for {set i $peak} {$i < $count - 1} {incr i} {
@@ -444,11 +450,10 @@ proc wake::gmid::at_point {table rows mode target} {
             return [lreplace $record 2 2 $target]
         }
     }
-    error "gm/ID $target 1/V has no crossing in the block ([dict get $table name])"
+    error "gm/ID $target 1/V has no crossing in the block ($where)"
 }
 
-# Looks up a device of total width W (um) and ng fingers at a drain voltage and
-# either a gate voltage (-vgs) or a gm/ID (-gmid). Voltages are magnitudes.
+# whole device of total width W and ng fingers, voltages as magnitudes
 proc wake::gmid::lookup {device corner temp args} {
     variable keys
     set options [dict create -length "" -width "" -fingers 1 -vds ""]
@@ -486,26 +491,30 @@ proc wake::gmid::lookup {device corner temp args} {
     set name [dict get $table name]
     set width [dict get $options -width]
     set finger [expr {$width / double($fingers)}]
-    lassign [bracket [dict get $table lengths] [dict get $options -length] length um $name log] l0 l1 lf
-    lassign [bracket [dict get $table fingers] $finger "finger width" um $name log] f0 f1 ff
-    lassign [bracket [dict get $table drains] [dict get $options -vds] vds V $name] d0 d1 df
+    set lengthGrid [dict get $table lengths]
+    set fingerGrid [dict get $table fingers]
+    set drainGrid [dict get $table drains]
+    lassign [bracket $lengthGrid [dict get $options -length] length um $name log] \
+        lengthLow lengthHigh lengthFraction
+    lassign [bracket $fingerGrid $finger "finger width" um $name log] fingerLow fingerHigh fingerFraction
+    lassign [bracket $drainGrid [dict get $options -vds] vds V $name] drainLow drainHigh drainFraction
 
-    set blocks [dict get $table blocks]
+    # linear along vds, where the triode current is far from geometric
     set byLength {}
-    foreach li [list $l0 $l1] {
+    foreach lengthIndex [list $lengthLow $lengthHigh] {
         set byFinger {}
-        foreach fi [list $f0 $f1] {
+        foreach fingerIndex [list $fingerLow $fingerHigh] {
             set byDrain {}
-            foreach di [list $d0 $d1] {
-                set key [list [lindex [dict get $table lengths] $li] [lindex [dict get $table fingers] $fi] \
-                    [lindex [dict get $table drains] $di]]
-                lappend byDrain [at_point $table [dict get $blocks $key] $mode $target]
+            foreach drainIndex [list $drainLow $drainHigh] {
+                set key [list [lindex $lengthGrid $lengthIndex] [lindex $fingerGrid $fingerIndex] \
+                    [lindex $drainGrid $drainIndex]]
+                lappend byDrain [at_point $table $key $mode $target]
             }
-            lappend byFinger [blend {*}$byDrain $df]
+            lappend byFinger [blend {*}$byDrain $drainFraction linear]
         }
-        lappend byLength [blend {*}$byFinger $ff]
+        lappend byLength [blend {*}$byFinger $fingerFraction]
     }
-    set record [blend {*}$byLength $lf]
+    set record [blend {*}$byLength $lengthFraction]
 
     set result [dict create]
     foreach key [lrange $keys 3 end] value $record {

@@ -33,8 +33,7 @@ proc wake::ngspice::spiceinit {kit} {
     return $path
 }
 
-# Writes the deck and the kit's .spiceinit into a folder of its own.
-# The control block ends with a marker, so that a run that stops early is seen.
+# deck and .spiceinit in a folder of their own
 proc wake::ngspice::prepare {folder netlist control args} {
     variable kit
     variable endMark
@@ -57,6 +56,7 @@ proc wake::ngspice::prepare {folder netlist control args} {
     puts $out [string trim $netlist]
     puts $out ".control"
     puts $out [string trim $control]
+    # a run that stops early never prints this
     puts $out "echo \"$endMark\""
     puts $out ".endc"
     puts $out ".end"
@@ -67,8 +67,7 @@ proc wake::ngspice::prepare {folder netlist control args} {
     return $folder
 }
 
-# Runs prepared folders, as many at once as there are workers, and returns
-# a dict from folder to {code output}.
+# prepared folders to a dict of {code output}
 proc wake::ngspice::launch {folders {count 0}} {
     variable program
     if {[auto_execok $program] eq ""} {
@@ -84,7 +83,7 @@ proc wake::ngspice::launch {folders {count 0}} {
     return [parallel $jobs $count]
 }
 
-# Runs commands, each in its own folder, several at once. Output goes to run.log there.
+# commands in their folders, several at once, output in run.log
 proc wake::ngspice::parallel {jobs {count 0}} {
     if {$count < 1} {
         set count [workers]
@@ -144,13 +143,13 @@ proc wake::ngspice::collect {state channel folder} {
     incr run(running) -1
 }
 
-# Judges one run's output and returns its "name = value" lines as a dict.
+# failures, then "name = value" lines
 proc wake::ngspice::check {folder code output} {
     variable endMark
     set lines [split $output \n]
     set failure ""
     foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)\M|could not find|couldn't be loaded|not found|singular matrix|timestep too small|simulation\(s\) aborted|gmin stepping failed|source stepping failed|no such vector|is not available} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|could not find|couldn't be loaded|not found|singular matrix|timestep too small|simulation\(s\) aborted|gmin stepping failed|source stepping failed|no such vector|no such command|no such file|is not available} $line]} {
             set failure [string trim $line]
             break
         }

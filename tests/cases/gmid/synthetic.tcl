@@ -1,7 +1,3 @@
-# Writes a small table whose every column follows a closed form, so that a
-# lookup between its grid points can be checked against a hand calculation.
-# Usage: tclsh synthetic.tcl FILE ascending|descending
-
 lassign $argv file order
 set header {
     length_um finger_width_um vds_v vgs_v id_a_per_um gm_over_id_1_per_v
@@ -10,7 +6,7 @@ set header {
 }
 
 proc row {length finger drain gate} {
-    set current [expr {1e-6 * pow(2, $gate / 0.1) * (0.5 / $length) * exp($drain) * sqrt($finger)}]
+    set current [expr {1e-6 * pow(2, $gate / 0.1) * (0.5 / $length) * (1 + $drain) * sqrt($finger)}]
     list $length $finger $drain $gate $current [expr {30 - 50 * $gate}] [expr {1 + $drain}] \
         [expr {100 - 100 * $gate}] [expr {1e-15 * $finger * $length}] [expr {1e-22 * $current / 1e-6}] \
         [expr {1e-23 * $current / 1e-6}] [expr {0.1 + 0.1 * $gate}] [expr {0.3 + 0.05 * log($length / 0.5)}] \
