@@ -21,7 +21,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
      - Four 100 µm / 0.5 µm detector and replica devices. The rx bench drives the available power from two 50 Ω halves and prints the power delivered into the terminations (``pin_nw``).
-     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.2 % and 0.2 % in the CI run at 664785c, Runs, section gm/ID tables at 664785c). The sizer's use of it is ``todo:sizer``.
+     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.1 % and 0.2 % in the CI run at c8cb63b, Runs, section gm/ID tables at c8cb63b). The sizer's use of it is ``todo:sizer``.
    * - R3
      - Responsivity taken from v(``det``) − v(``ref``) falls under a carrier and reads negative.
      - breaks responsivity and responsivity_model
@@ -36,7 +36,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A minimum NMOS leaks 1.6 nA at zero gate voltage at ff_hot, so the integrator's 57 pA NMOS divider branch carried 1.63 nA and opened the loop.
      - breaks offset at ff_hot
      - Division only in PMOS mirrors, every NMOS at 20 nA or more at ff_hot, diode-connected devices at 4 U_T or more. A switched-capacitor integrator is the fallback.
-     - The tables carry the drain current at zero gate voltage per finger width (``ioff_a_per_um``) at every drain voltage. The test ``gmid-leakage`` holds it within 10 % of an operating point of a 0.15 µm / 0.13 µm NMOS at ff, 85 °C, which gave 0.37 nA at 0.6 V and 0.50 nA at 1.2 V in the CI run at 664785c. ``todo:offset-loop``.
+     - The tables carry the drain current at zero gate voltage per finger width (``ioff_a_per_um``) at every drain voltage. The test ``gmid-leakage`` holds it within 10 % of an operating point of a 0.15 µm / 0.13 µm NMOS at ff, 85 °C, which gave 0.37 nA at 0.6 V and 0.50 nA at 1.2 V in the CI run at c8cb63b. ``todo:offset-loop``.
    * - R6
      - ``settle`` held for 256 clock cycles could move the integrator by only 102 mV, and a -30 mV sample settled after 2.8 ms.
      - breaks startup for tail samples

@@ -21,7 +21,7 @@ proc header {device corner temp} {
     return [list ".lib cornerMOSlv.lib mos_$corner" ".temp $temp"]
 }
 
-# One device with source and bulk at 0 V; currents and voltages as magnitudes.
+# one device, source and bulk at 0 V
 proc device_netlist {device corner temp length width fingers vds vgs {extra {}}} {
     set sign [wake::gmid::polarity $device]
     set lines [header $device $corner $temp]
@@ -47,8 +47,7 @@ proc result {name} {
     return [wake::ngspice::check $folder $code $output]
 }
 
-# Sizes are looked up by gm/ID and simulated at the table's gate voltage. The twenty
-# sizes are the fixed set; the probe cases are points where a random probe found the table weak.
+# sizes looked up by gm/ID, simulated at the table's gate voltage
 proc read_sizes {file} {
     set sizes {}
     set channel [open $file]
@@ -76,9 +75,11 @@ proc read_sizes {file} {
     return $sizes
 }
 set sizes [read_sizes [file join $root tests cases gmid_sizes.csv]]
+
+# points where a random probe of the lookup found the table weak
 set probes [read_sizes [file join $root tests cases gmid_probe.csv]]
 
-# g_m2nd: second difference of a fine sweep at the table's gate voltage
+# g_m2nd against a second difference
 set curvature {
     nmos {sg13_lv_nmos tt 27 0.5 100 10 0.85 22}
     pmos {sg13_lv_pmos tt 27 1.7 8 2 0.55 16}
@@ -393,7 +394,7 @@ proc synthetic_lookup {folder args} {
     }
 }
 
-# between grid points in every axis: length 1 um, finger 2 um, vds 0.4 V, gm/ID 22.5 (vgs 0.15 V)
+# length 1 um, finger 2 um, vds 0.4 V, gm/ID 22.5 (vgs 0.15 V)
 set current [expr {2 * 1e-6 * pow(2, 1.5) * 0.5 * 1.4 * sqrt(2)}]
 set expected [dict create vgs 0.15 id $current gm [expr {22.5 * $current}] gds_id 1.4 gm2_id 85.0 \
     cgg 4e-15 noise_10k [expr {1e-22 * $current / 1e-6}] vdsat 0.115 vth [expr {0.3 + 0.05 * log(2)}] ioff 1e-12]

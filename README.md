@@ -40,7 +40,7 @@ The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` a
 
 `wake::gmid::lookup` takes a device, section, temperature, length, total width, finger count and drain voltage, and either a gate voltage or a gm/ID on the falling side of the gm/ID curve. It interpolates in gate voltage (or gm/ID), linearly in drain voltage and logarithmically in finger width and length, and returns the figures of the whole device. A request outside the grid is an error that names the bound.
 
-Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fingers narrower than 0.2 µm at lengths under 0.18 µm read up to 16 % high in drain current, because the narrow-width effect between the two narrowest grid fingers is not log-linear. The model gives a multi-finger device less overlap capacitance than the sum of its fingers, so the gate capacitance of a device with several fingers reads high (Runs, section gm/ID tables, gives the figures). Near the peak of gm/ID the gate voltage is ill-conditioned, and a few millivolts of error there move the current by 10 % or more.
+Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fingers narrower than 0.2 µm at lengths under 0.18 µm read up to 16 % high in drain current, because the narrow-width effect between the two narrowest grid fingers is not log-linear. The model gives a multi-finger device less overlap capacitance than the sum of its fingers, so the gate capacitance of a device with several fingers reads high, by 15 % to 17 % for the ten-finger detector device in the CI run at c8cb63b (Runs, section gm/ID tables at c8cb63b). Near the peak of gm/ID the gate voltage is ill-conditioned, and a few millivolts of error there move the current by 10 % or more.
 
 ## Sign-off
 

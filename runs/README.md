@@ -31,45 +31,48 @@ Figures of the extracted cell (area 3911 µm²):
 
 An operating point of the schematic at a2f5abc at tt gave v(`vg`) = 0.146 V and v(`det`) = 0.880 V. With the 30.0 kΩ load this is 5.33 µA in each detector device, while the diode of the same size carries about 2.63 µA (the 2.59 µA of the bias resistor and about 46 nA of gate leakage from the PMOS decoupling), so the detector runs at 2.0 times its 1:1 ratio.
 
-## gm/ID tables at 664785c
+## gm/ID tables at c8cb63b
 
-`.ci/run` on a clean clone at 664785c with an empty HOME, on a machine with 8 cores that was also running four other ngspice processes. `bin/wake tables` built the 30 tables in 54 s. `make test` took 160 s wall and 9.8 CPU minutes, and the whole run 5.7 min wall and 24.2 CPU minutes, with the same signoff verdict and figures as the CI run at a2f5abc.
+`.ci/run` on a clean clone at c8cb63b with an empty HOME, on a machine with 8 cores. `bin/wake tables` built the 30 tables in 65 s. `make test` took 208 s wall and 12.8 CPU minutes, the signoff run 170 s and 13.6 CPU minutes, and the whole run 6.3 min wall and 25.7 CPU minutes. The signoff verdict and figures were those of the CI run at a2f5abc.
 
-Twenty sizes of `tests/cases/gmid_sizes.csv` were looked up by gm/ID and simulated at the table's gate voltage. All twenty are within the 10 % limit.
+The twenty sizes of `tests/cases/gmid_sizes.csv` were looked up by gm/ID and simulated at the table's gate voltage. All twenty are within the 10 % limit. The gate capacitance is printed beside them and not judged.
 
-| size | device | corner | drain current, table against ngspice | gm, table against ngspice |
-|---|---|---|---|---|
-| detector_tt | nmos | tt, 27 °C | -2.4 % | -1.9 % |
-| detector_ff_hot | nmos | ff, 85 °C | -1.9 % | -1.5 % |
-| detector_ss_cold | nmos | ss, -40 °C | -2.6 % | -2.0 % |
-| diode_tt | nmos | tt, 27 °C | -1.8 % | -2.4 % |
-| cascode_ff_cold | nmos | ff, -40 °C | -2.9 % | -2.5 % |
-| pair_weak | nmos | tt, 85 °C | -0.1 % | -0.1 % |
-| pair_moderate | nmos | ss, 27 °C | -0.3 % | -0.1 % |
-| tail_strong | nmos | fs, -40 °C | -0.9 % | -3.8 % |
-| short_strong | nmos | sf, 85 °C | -1.5 % | -0.7 % |
-| long_weak | nmos | tt, -40 °C | +0.7 % | +0.5 % |
-| narrow_mirror | nmos | ff, 27 °C | +4.8 % | +2.6 % |
-| load_pmos_tt | pmos | tt, 27 °C | 0.0 % | 0.0 % |
-| load_pmos_ss_cold | pmos | ss, -40 °C | -0.2 % | -0.1 % |
-| load_pmos_ff_hot | pmos | ff, 85 °C | +0.2 % | +0.1 % |
-| source_pmos_weak | pmos | sf, 27 °C | -0.7 % | -0.7 % |
-| source_pmos_strong | pmos | fs, 85 °C | +0.2 % | +0.3 % |
-| switch_pmos | pmos | tt, -40 °C | -5.0 % | -4.5 % |
-| mirror_pmos_long | pmos | ss, 85 °C | -0.1 % | 0.0 % |
-| bias_pmos_moderate | pmos | ff, -40 °C | +0.1 % | +0.1 % |
-| bias_pmos_deep | pmos | tt, 27 °C | -0.5 % | -0.5 % |
+| size | device | corner | drain current, table against ngspice | gm | cgg |
+|---|---|---|---|---|---|
+| detector_tt | nmos | tt, 27 °C | -2.3 % | -1.9 % | +17.3 % |
+| detector_ff_hot | nmos | ff, 85 °C | -1.9 % | -1.5 % | +16.5 % |
+| detector_ss_cold | nmos | ss, -40 °C | -2.6 % | -2.0 % | +15.4 % |
+| diode_tt | nmos | tt, 27 °C | -1.7 % | -2.2 % | +10.1 % |
+| cascode_ff_cold | nmos | ff, -40 °C | -2.9 % | -2.5 % | +8.4 % |
+| pair_weak | nmos | tt, 85 °C | 0.0 % | 0.0 % | +0.5 % |
+| pair_moderate | nmos | ss, 27 °C | -0.3 % | -0.1 % | +5.2 % |
+| tail_strong | nmos | fs, -40 °C | 0.0 % | -3.0 % | +3.9 % |
+| short_strong | nmos | sf, 85 °C | -1.5 % | -0.7 % | +0.3 % |
+| long_weak | nmos | tt, -40 °C | +0.7 % | +0.5 % | +0.9 % |
+| narrow_mirror | nmos | ff, 27 °C | +0.8 % | +0.2 % | +1.5 % |
+| load_pmos_tt | pmos | tt, 27 °C | 0.0 % | 0.0 % | +0.8 % |
+| load_pmos_ss_cold | pmos | ss, -40 °C | -0.2 % | -0.1 % | +0.7 % |
+| load_pmos_ff_hot | pmos | ff, 85 °C | +0.2 % | +0.1 % | +0.8 % |
+| source_pmos_weak | pmos | sf, 27 °C | -0.6 % | -0.7 % | +3.6 % |
+| source_pmos_strong | pmos | fs, 85 °C | +0.2 % | +0.4 % | 0.0 % |
+| switch_pmos | pmos | tt, -40 °C | -0.3 % | +0.2 % | -0.7 % |
+| mirror_pmos_long | pmos | ss, 85 °C | -0.1 % | 0.0 % | -0.4 % |
+| bias_pmos_moderate | pmos | ff, -40 °C | +0.1 % | +0.1 % | +0.3 % |
+| bias_pmos_deep | pmos | tt, 27 °C | -0.5 % | -0.5 % | +4.3 % |
+
+The seven probe cases of `tests/cases/gmid_probe.csv` are points where a probe of 373 lookups against ngspice (200 drawn at random with a fixed seed, the rest in regions of doubt), run outside CI on the tables of 664785c, found the table weak. Three narrow-finger cases read 12.2 % to 15.9 % high in drain current and miss the 10 % limit, and both eight-finger cases read their gate capacitance 32.3 % and 37.5 % high. These five are listed misses in `tests/misses.txt`. Each probe case is also held within 25 % (50 % for the gate capacitance), so a listed miss cannot grow unseen.
 
 The other columns were each held against a second simulation at one point in the same run.
 
 | figure | point | table | ngspice |
 |---|---|---|---|
-| g_m2nd | nmos tt 27 °C, 100 µm / 0.5 µm, 10 fingers, 0.85 V, gm/ID 22 | 17.79 mA/V² | 17.82 mA/V² (second difference, 5 mV steps) |
+| g_m2nd | nmos tt 27 °C, 100 µm / 0.5 µm, 10 fingers, 0.85 V, gm/ID 22 | 17.80 mA/V² | 17.82 mA/V² (second difference, 5 mV steps) |
 | g_m2nd | pmos tt 27 °C, 8 µm / 1.7 µm, 2 fingers, 0.55 V, gm/ID 16 | 161.3 µA/V² | 161.0 µA/V² |
 | gds | nmos ss -40 °C, 24 µm / 0.6 µm, 4 fingers, 0.45 V, gm/ID 18 | 46.16 µS | 46.26 µS (drain sweep) |
 | cgg | the same point | 103.4 fF | 96.1 fF (ac run at 1 MHz) |
 | drain noise at 10 kHz, 100 kHz | nmos tt 85 °C, 20 µm / 0.35 µm, 2 fingers, 0.7 V, gm/ID 20 | 2.729e-22, 3.197e-23 A²/Hz | 2.757e-22, 3.228e-23 A²/Hz (noise run) |
-| drain noise at 10 kHz, 100 kHz | pmos ff 27 °C, 6 µm / 2.4 µm, 1 finger, 0.3 V, gm/ID 12 | 3.545e-24, 9.178e-25 A²/Hz | 3.548e-24, 9.098e-25 A²/Hz |
+| drain noise at 10 kHz, 100 kHz | pmos ff 27 °C, 6 µm / 2.4 µm, 1 finger, 0.3 V, gm/ID 12 | 3.546e-24, 9.180e-25 A²/Hz | 3.548e-24, 9.098e-25 A²/Hz |
+| triode current | nmos tt 27 °C, 10 µm / 0.5 µm, 1.0 V gate, 0.075 V drain | 377.7 µA | 380.2 µA (operating point) |
 | leakage | nmos ff 85 °C, 0.15 µm / 0.13 µm, 0.6 V and 1.2 V | 0.367 nA, 0.502 nA | 0.367 nA, 0.502 nA (operating point) |
 
-The gate capacitance of a four-finger device reads 7.6 % high, because the model gives a multi-finger device less overlap capacitance than the sum of its fingers, and the table is swept on single fingers.
+The gate capacitance of a device with several fingers reads high because the model gives it less overlap capacitance than the sum of its fingers, and the table is swept on single fingers.
