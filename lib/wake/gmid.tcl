@@ -126,7 +126,6 @@ proc wake::gmid::read_sweep {file} {
     return [list $names $rows]
 }
 
-
 # sweep output to table
 proc wake::gmid::convert {folder device corner temp csv} {
     variable lengths
@@ -225,7 +224,6 @@ proc wake::gmid::convert {folder device corner temp csv} {
 # one table
 proc wake::gmid::make_table {device corner temp} {
     variable tables
-    variable drains
     set folder [file join $tables runs [name $device $corner $temp]]
     lassign [sweep_deck $device $corner $temp] netlist control
     wake::ngspice::run $folder $netlist $control -title "gm/ID sweep of $device, mos_$corner, $temp C"
@@ -338,7 +336,7 @@ proc wake::gmid::load {device corner temp} {
                 } elseif {$column ne $gates} {
                     error "$file has [llength $column] gate voltages at length $length um, finger width $finger um, vds $drain V, not the [llength $gates] of the first block"
                 }
-                dict set data [list $length $finger $drain] $rows
+                dict set data $key $rows
             }
         }
     }
