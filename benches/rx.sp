@@ -8,6 +8,7 @@ rsp sp rfp 50
 vsp sp mid sin(0 {amp} {fc})
 vsn mid sn sin(0 {amp} {fc})
 rsn sn rfn 50
+iinj 0 xdut.det dc 0 ac 1u
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14
 .control
 set num_threads=1
@@ -48,5 +49,18 @@ let responsivity_short_vpw = (vd1 - vd0) / pav
 echo "responsivity_short_vpw = $&responsivity_short_vpw"
 let short_error_pct = 100 * (responsivity_short_vpw - $full) / $full
 echo "short_error_pct = $&short_error_pct"
+
+* gain from a test current into det and the output noise, for benches/post.tcl
+* the output is det - ref until the baseband chain exists
+* linear sweeps, because a decade sweep puts ac and noise points at different frequencies
+ac lin 96 10k 200k
+let gain = (v(xdut.det) - v(xdut.ref)) / v(xdut.det)
+wrdata rx_gain.dat gain
+noise v(xdut.det, xdut.ref) iinj lin 96 10k 200k
+let noise_uv = onoise_total * 1e6
+echo "noise_uv = $&noise_uv"
+* the spectrum plot sits just before the integrated one
+setplot previous
+wrdata rx_noise.dat onoise_spectrum
 .endc
 .end

@@ -1,5 +1,6 @@
 package ifneeded wake 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
     source [file join $dir gmid.tcl]
+    source [file join $dir link.tcl]
     package provide wake 0.1
 }} $dir]

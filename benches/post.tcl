@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Post script of the rx bench. It reads the bench's run folder (SIGNOFF_DIR, or the first
+# argument) and prints the band-averaged NEP and the sensitivity.
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require wake
+
+namespace eval post {
+    variable low 10e3
+    variable high 200e3
+    variable bandwidth 200e3
+    variable snr 11
+}
+
+proc post::read_file {folder name} {
+    set path [file join $folder $name]
+    if {![file readable $path]} {
+        error "no $name in $folder"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc post::figure {text name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+    if {[llength $values] != 2} {
+        error "expected one line '$name = number' in run.log, found [expr {[llength $values] / 2}]"
+    }
+    return [wake::link::number [lindex $values 1] $name]
+}
+
+# wrdata columns: frequency, then the real part and, for a complex vector, the imaginary part
+proc post::columns {folder name count} {
+    set rows {}
+    set number 0
+    foreach line [split [read_file $folder $name] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$name line $number has [llength $fields] fields, not $count"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [wake::link::number $field "$name line $number field"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$name holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+proc post::evaluate {folder} {
+    variable low
+    variable high
+    variable bandwidth
+    variable snr
+
+    set responsivity [figure [read_file $folder run.log] responsivity_vpw]
+    if {$responsivity <= 0} {
+        error "responsivity is $responsivity V/W, but a carrier must raise v(ref) - v(det)"
+    }
+
+    set gains [columns $folder rx_gain.dat 3]
+    set noises [columns $folder rx_noise.dat 2]
+    if {[llength $gains] != [llength $noises]} {
+        error "rx_gain.dat has [llength $gains] rows and rx_noise.dat [llength $noises]"
+    }
+    set frequencies {}
+    set densities {}
+    foreach gain $gains noise $noises {
+        lassign $gain frequency real imaginary
+        lassign $noise noiseFrequency density
+        if {abs($noiseFrequency - $frequency) > 1e-6 * $frequency} {
+            error "gain at $frequency Hz sits beside noise at $noiseFrequency Hz"
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0} {
+            error "gain is zero at $frequency Hz"
+        }
+        if {$density < 0} {
+            error "noise density is negative at $frequency Hz"
+        }
+        lappend frequencies $frequency
+        lappend densities [expr {$density / ($magnitude * $responsivity)}]
+    }
+
+    set nep [wake::link::power_average $frequencies $densities $low $high]
+    return [dict create \
+        nep_pw [expr {$nep * 1e12}] \
+        nep_10k_pw [expr {[wake::link::density_at $frequencies $densities $low] * 1e12}] \
+        nep_200k_pw [expr {[wake::link::density_at $frequencies $densities $high] * 1e12}] \
+        sensitivity_dbm [wake::link::sensitivity $nep $bandwidth $snr]]
+}
+
+if {[llength $argv] > 1} {
+    puts stderr "usage: post.tcl ?FOLDER?"
+    exit 2
+}
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "post.tcl: no folder given and SIGNOFF_DIR is not set"
+    exit 2
+}
+if {[catch {post::evaluate $folder} figures]} {
+    puts stderr "post.tcl: $figures"
+    exit 1
+}
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -42,6 +42,24 @@ The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` a
 
 Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fingers narrower than 0.2 µm at lengths under 0.18 µm read up to 16 % high in drain current, because the narrow-width effect between the two narrowest grid fingers is not log-linear. The model gives a multi-finger device less overlap capacitance than the sum of its fingers, so the gate capacitance of a device with several fingers reads high, by 15 % to 17 % for the ten-finger detector device in the CI run at c8cb63b (Runs, section gm/ID tables at c8cb63b). Near the peak of gm/ID the gate voltage is ill-conditioned, and a few millivolts of error there move the current by 10 % or more.
 
+### Link equations
+
+`lib/wake/link.tcl` holds the relations of the link budget and the offset loop. The square law takes g_m2nd as half the second derivative of the drain current in the gate voltage and the gate amplitude as an rms value, so each device adds g_m2nd·V_rms² to the DC drain current and the output is the load impedance times the sum over the devices. The sensitivity is P_sen = NEP + 10 log √BW + SNR_min, with the NEP converted from W/√Hz to dBm/√Hz, as in the D-band transceiver paper, Section III. The path loss is the Friis free-space loss, and the transmit power that a link needs is the sensitivity plus the path loss less both antenna gains. The offset loop's corner is 1/(2πRC) for a plain RC, and for the switched-capacitor loop k·f_clk/(2π·32) with k = A·G_OF·C_s/C_int, beside the exact -3 dB point of the sampled high-pass, which is 11 % lower at k = 0.28. A distance, bandwidth, resistance, capacitance or power that is not a positive number is an error.
+
+`tests/link.test` reproduces the printed figures of both documents from their inputs in `tests/fixtures/papers.csv`: -12.7 dBm from 95.9 pW/√Hz, 2 GHz and 11 dB, 41.4 dB at 0.02 m and 140 GHz, -13.3 dBm with 21 dBi antennas, and 430 kHz from the receiver slides' 74 kΩ and 5 pF.
+
+## Testbenches
+
+The decks in `benches/` are run by signoff on the extracted cell at every corner.
+
+| bench | figures | method |
+|---|---|---|
+| `dc` | `idd_ua` | operating point |
+| `rx` | `responsivity_vpw`, `responsivity_off_vpw`, `pin_nw`, `responsivity_short_vpw`, `short_error_pct` | 500 ns carrier burst at 2.45 GHz and at 24.5 MHz, and once without a carrier |
+| `rx`, through `benches/post.tcl` | `nep_pw`, `nep_10k_pw`, `nep_200k_pw`, `sensitivity_dbm` | ac and noise from 10 kHz to 200 kHz |
+
+Responsivity is the rise of v(`ref`) − v(`det`) over a burst of -40 dBm available power, divided by that power. For the noise figures the deck injects an AC test current into `det`, which gives the gain A(f) from `det` to the output, and runs `.noise` on the output. Until the baseband chain exists the output is v(`det`) − v(`ref`). The post script reads both spectra and the responsivity from the run folder and computes NEP(f) = √S_out(f) / (|A(f)|·R_v). `nep_pw` is its power average over 10 kHz to 200 kHz, and `sensitivity_dbm` follows from it with a 200 kHz bandwidth and an SNR_min of 11 dB. The script fails on a missing file, a line that does not parse, spectra on different frequencies, data that do not cover the band, and a responsivity that is not positive.
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`, which runs the PDK's DRC and LVS, extracts parasitics, simulates the testbenches on the extracted netlist at every corner of the specification and holds each figure against `signoff/wakeup_fe.limits.toml`. The limits file is a copy of the locked specification and is never edited. The last line of a run is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason.
