@@ -21,12 +21,12 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
      - Four 100 µm / 0.5 µm detector and replica devices. The rx bench drives the available power from two 50 Ω halves and prints the power delivered into the terminations (``pin_nw``).
-     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.1 % and 0.2 % in the CI run at c8cb63b, Runs, section gm/ID tables at c8cb63b). The sizer's use of it is ``todo:sizer``.
+     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.1 % and 0.2 % in the CI run at c8cb63b, Runs, section gm/ID tables at c8cb63b). The square law of ``lib/wake/link.tcl``, with g_m2nd from a second difference at the detector's own operating point, predicted 3051 V/W against 3052 V/W from the rx bench on the schematic at tt in the test ``link-square-law-rx-tt`` (Runs, section NEP and sensitivity at 3eb6a15). The sizer's use of it is ``todo:sizer``.
    * - R3
      - Responsivity taken from v(``det``) − v(``ref``) falls under a carrier and reads negative.
      - breaks responsivity and responsivity_model
      - Responsivity is the rise of v(``ref``) − v(``det``). The rx bench repeats the run with the carrier off and prints ``responsivity_off_vpw``, which the project's carrier_off row holds within ±10 V/W.
-     - rx bench and the carrier_off row. The CI run at a2f5abc gave at most 2.7e-5 V/W.
+     - rx bench and the carrier_off row. The CI run at a2f5abc gave at most 2.7e-5 V/W. The rx post script fails on a responsivity that is not positive, which the tests ``link-post-fails-negative`` (-1690 V/W) and ``link-post-fails-zero`` hold.
    * - R4
      - A PTAT bias over rhigh spreads every current from 0.53 to 1.82 times its tt value, which moved the supply current to 64 µA and f_HP to 4.0 kHz at ff_hot.
      - breaks current_low, weakens wake
@@ -61,7 +61,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows
      - Flicker is part of the NEP budget, and the sizer reports NEP against current. Both stretch rows stay printed with their best figures.
-     - ``todo:sizer``, ``wakeup_fe:spec:nep``
+     - The rx bench prints ``nep_pw`` and ``sensitivity_dbm`` at all five corners. With the hand-sized detector the CI run at 3eb6a15 gave 17.4 pW/√Hz (ff_cold) to 36.0 pW/√Hz (ss_hot), so the nep row is met, and the stretch sensitivity was met only at ff_cold (Runs, section NEP and sensitivity at 3eb6a15). ``todo:sizer``, ``todo:stretch-sensitivity``.
    * - R11
      - With the loop opened the floating A_OF gate converged only through gmin stepping, with a singular-matrix warning.
      - weakens the fault proof

@@ -76,3 +76,26 @@ The other columns were each held against a second simulation at one point in the
 | leakage | nmos ff 85 °C, 0.15 µm / 0.13 µm, 0.6 V and 1.2 V | 0.367 nA, 0.502 nA | 0.367 nA, 0.502 nA (operating point) |
 
 The gate capacitance of a device with several fingers reads high because the model gives it less overlap capacitance than the sum of its fingers, and the table is swept on single fingers.
+
+## NEP and sensitivity at 3eb6a15
+
+`.ci/run` on a clean clone at 3eb6a15 with an empty HOME, on a machine with 8 cores. The verdict was SIGNOFF OPEN with lock, drc, lvs and pex passed. The rx bench now adds an ac run and a noise run from 10 kHz to 200 kHz, and `benches/post.tcl` turns them into NEP and sensitivity. The cell was extracted with capacitance only. The other figures were those of the CI run at a2f5abc.
+
+| corner | responsivity (V/W) | output noise, 10 kHz to 200 kHz (µV rms) | NEP at 10 kHz (pW/√Hz) | NEP at 200 kHz (pW/√Hz) | `nep_pw` (pW/√Hz) | `sensitivity_dbm` |
+|---|---|---|---|---|---|---|
+| tt | 3047 | 35.8 | 42.9 | 24.0 | 26.9 | -38.2 |
+| ss_cold | 4870 | 38.4 | 26.8 | 16.5 | 18.1 | -39.9 |
+| ss_hot | 2411 | 37.8 | 55.7 | 32.5 | 36.0 | -36.9 |
+| ff_cold | 4401 | 33.3 | 29.1 | 15.2 | 17.4 | -40.1 |
+| ff_hot | 2225 | 34.2 | 62.7 | 29.9 | 35.3 | -37.0 |
+
+The nep row (at most 1000 pW/√Hz) is met at every corner. The stretch sensitivity of -40 dBm is met only at ff_cold.
+
+In `make test` of the same run, the square law with g_m2nd from a second difference of three copies of a detector device at its own operating point (2.462 mA/V² at 0.146 V gate and 0.880 V drain), the 24.9 kΩ load at `det` from an ac run and the 2.230 mV peak gate amplitude at 2.45 GHz predicted 3051 V/W on the schematic at tt, against 3052 V/W from the rx bench. The post script's NEP on the same run, 26.87 pW/√Hz, was within 1 % of ngspice's own integral of the output noise divided by the responsivity.
+
+| step | wall | CPU |
+|---|---|---|
+| `make test` (tables 67 s, layout, 201 tests) | 244 s | 13.2 min |
+| `make` | 0 s | 0 min |
+| `signoff run` (drc 15 s, spec 179 s) | 181 s | 15.1 min |
+| whole | 7.1 min | 28.3 min |
