@@ -53,6 +53,12 @@ def shapes(layout, top, layer):
     return pya.Region(top.begin_shapes_rec(index)).merged()
 
 
+# Minimum coherence keeps shapes that touch only at a corner point apart. The default
+# merge joins them, which would close a ring through a single vertex.
+def pieces(region):
+    return list(region.merged(True, 0).each())
+
+
 def hole_polygons(polygon):
     return [pya.Polygon(list(polygon.each_point_hole(number))) for number in range(polygon.holes())]
 
@@ -76,7 +82,7 @@ def stretch_without_contacts(ring, hole, contacts, reach):
 
 
 def metal_loop(ring, metal1, gate):
-    for polygon in (metal1 & pya.Region(ring)).each_merged():
+    for polygon in pieces(metal1 & pya.Region(ring)):
         if any(encloses(hole, gate) for hole in hole_polygons(polygon)):
             return True
     return False
@@ -110,15 +116,19 @@ def main():
     gates = (gatpoly & activ) - nwell - psd
     diffusion = (activ - psd - nwell).merged()
     devices = list(diffusion.interacting(gates).each_merged())
-    tap = ((activ & psd) - nwell).merged()
+    # ptap as the kit's LVS deck takes it, with no tap under GatPoly
+    tap = (activ & psd) - gatpoly - nwell
     rings = []
-    for ring in tap.each_merged():
+    for ring in pieces(tap):
         for hole in hole_polygons(ring):
             rings.append((hole.area(), ring, hole))
     rings.sort(key=lambda item: item[0])
 
     if not devices:
         give_up(f"no nmos device in {top.name}")
+
+    # only contacts under Metal1 tie the ring
+    joined = cont & metal1
 
     failures = 0
     for device in devices:
@@ -135,6 +145,8 @@ def main():
                 faults = []
                 if stretch_without_contacts(ring, hole, cont, reach):
                     faults.append("no contacts over a stretch of ring")
+                elif stretch_without_contacts(ring, hole, joined, reach):
+                    faults.append("contacts off Metal1 over a stretch of ring")
                 if not metal_loop(ring, metal1, gate):
                     faults.append("broken Metal1 over ring")
                 if not faults:

@@ -57,6 +57,7 @@ set drawn {
     good gap no_contacts outside broken_metal spacing_over spacing_under
     outside_first outside_second nested_inner_broken nested_outer_broken
     nested_metal_inside nested_contacts_inside pmos_outside no_nmos ntap_ring truncated
+    poly_across point_corner metal_off_contacts
 }
 set jobs {}
 foreach name $drawn {
@@ -160,6 +161,18 @@ test guard_ring-pmos-outside {pmos without ptap ring is not counted} -body {
 test guard_ring-ntap-ring {ring without pSD is no ptap ring} -body {
     verdict ntap_ring
 } -result {1 {nmos at (1.030, 0.500) um: no ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
+
+test guard_ring-poly-across {GatPoly across the ring leaves no tap under it} -body {
+    verdict poly_across
+} -result {1 {nmos at (1.030, 0.500) um: gap in ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
+
+test guard_ring-point-corner {sides that meet only at points are no ring} -body {
+    verdict point_corner
+} -result {1 {nmos at (1.030, 0.500) um: gap in ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
+
+test guard_ring-metal-off-contacts {Metal1 beside every contact fails} -body {
+    verdict metal_off_contacts
+} -result {1 {nmos at (1.030, 0.500) um: contacts off Metal1 over a stretch of ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
 
 test guard_ring-no-nmos {layout without nmos cannot be judged} -body {
     verdict no_nmos

@@ -4,6 +4,7 @@ import os
 import pya
 
 activ_layer = (1, 0)
+gatpoly_layer = (5, 0)
 cont_layer = (6, 0)
 metal1_layer = (8, 0)
 psd_layer = (14, 0)
@@ -35,9 +36,12 @@ def place(layout, top, device, x, y, **params):
 
 # Contacts sit on every corner and at one exact pitch along each side, so spacing is
 # the edge to edge distance of every pair of neighbours. gap cuts the whole ring and
-# metal_gap only Metal1, both across the middle contact of the right side.
+# metal_gap only Metal1, both across the middle contact of the right side. poly_across
+# lays GatPoly of that width over the same spot and drops the contact there. metal_offset
+# moves the Metal1 band outward. point_corner keeps two opposite quadrants of the top left
+# Activ corner, so the left and top sides meet only at points.
 def ring(layout, top, around, clearance=1.0, spacing=0.18, contacts=True, psd=True,
-         gap=None, metal_gap=None):
+         gap=None, metal_gap=None, poly_across=None, metal_offset=0, point_corner=False):
     dbu = layout.dbu
     pitch = round((contact_size + spacing) / dbu)
     half = round(activ_width / 2 / dbu)
@@ -53,12 +57,13 @@ def ring(layout, top, around, clearance=1.0, spacing=0.18, contacts=True, psd=Tr
     top_edge = bottom + steps_y * pitch
     line = pya.Box(left, bottom, right, top_edge)
 
-    def band(width):
+    def band(width, offset=0):
+        middle = line.enlarged(round(offset / dbu), round(offset / dbu))
         margin = round(width / 2 / dbu)
-        return pya.Region(line.enlarged(margin, margin)) - pya.Region(line.enlarged(-margin, -margin))
+        return pya.Region(middle.enlarged(margin, margin)) - pya.Region(middle.enlarged(-margin, -margin))
 
     activ = band(activ_width)
-    metal1 = band(metal1_width)
+    metal1 = band(metal1_width, metal_offset)
     psd_shape = band(activ_width + 2 * psd_margin)
 
     size = round(contact_size / dbu)
@@ -89,10 +94,18 @@ def ring(layout, top, around, clearance=1.0, spacing=0.18, contacts=True, psd=Tr
         cut = across(metal_gap)
         metal1 -= cut
         cont = cont.not_interacting(cut)
+    poly = pya.Region()
+    if poly_across is not None:
+        poly = across(poly_across)
+        cont = cont.not_interacting(poly)
+    if point_corner:
+        activ -= pya.Region(pya.Box(left, top_edge - half, left + half, top_edge))
+        activ -= pya.Region(pya.Box(left - half, top_edge, left, top_edge + half))
+        cont = cont.not_interacting(pya.Region(pya.Box(left - half, top_edge - half, left + half, top_edge + half)))
     if not contacts:
         cont = pya.Region()
 
-    shapes = [(activ_layer, activ), (metal1_layer, metal1), (cont_layer, cont)]
+    shapes = [(activ_layer, activ), (gatpoly_layer, poly), (metal1_layer, metal1), (cont_layer, cont)]
     if psd:
         shapes.append((psd_layer, psd_shape))
     for layer, region in shapes:
