@@ -14,10 +14,18 @@ LIBRARY = "SG13_dev"
 RING = 0.6
 UNIT_GAP = 0.8
 CLEARANCE = 1.0
-# three gate tracks, with room for a stub from either row to pass the far gate bar
-CHANNEL = 3.4
-TRACK_GAP = 0.6
+# gate tracks in the channel, kept clear of both gate bars so that a stub from either row
+# passes the far bar
+CHANNEL_MARGIN = 0.7
+CHANNEL_GAP = 0.35
+TRACK_GAP = 0.4
 GATE_TRACK = 0.5
+RF_TRACK = 0.8
+RISER_OFFSET = 0.6
+PIN_VIAS = 6
+PIN_TOP_VIAS = 2
+PIN_SHIFT = 2.0
+PIN_DISTANCE = 3.0
 COLUMN = 0.8
 RESISTOR_PITCH = {"rhigh": 2.0, "bias": 1.6}
 TRANSISTORS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -69,40 +77,54 @@ def gate_bar(canvas, frame, geometry, origin, tie=False):
 
 def detector(canvas, kit, devices):
     pair, replica, bias = (devices["xm1"], devices["xm2"]), (devices["xm3"], devices["xm4"]), devices["xmb"]
+    cascodes, diode = (devices["xmc1"], devices["xmc3"]), devices["xmcb"]
     source = pair[0].nets[2]
     sizes = {(one.model, one.params["w"], one.params["l"], one.params.get("ng", "1"), one.params.get("m", "1"))
              for one in (*pair, *replica, bias)}
-    if len(sizes) != 1 or int(pair[0].params.get("m", "1")) % 2:
-        raise ValueError("the array needs one device size for all five devices and an even m")
+    if len(sizes) != 1 or int(pair[0].params.get("m", "1")) != 2:
+        raise ValueError("the array needs one device size for the pair, replica and bias diode, each with m=2")
     for one in (*pair, *replica, bias):
         if one.nets[2] != source or one.nets[3] != source:
             raise ValueError(f"{one.name}: the array needs its source and bulk on {source}")
+    if len({(one.params["w"], one.params["l"], one.params.get("ng", "1")) for one in cascodes}) != 1 \
+            or any(int(one.params.get("m", "1")) != 2 for one in cascodes) or int(diode.params.get("m", "1")) != 4:
+        raise ValueError("the array needs two cascodes of one size with m=2 and a cascode diode with m=4")
+    finger = {round(microns(one.params["w"]) / int(one.params.get("ng", "1")), 6) for one in (pair[0], cascodes[0], diode)}
+    if len(finger) != 1:
+        raise ValueError("the array needs one finger width for every device")
 
-    # one row, point-mirrored into the second
-    copies = int(pair[0].params.get("m", "1")) // 2
-    order = [pair[0]] * copies + [replica[0]] * copies + [bias] * copies + [replica[1]] * copies + [pair[1]] * copies
-    order = [None] + order + [None]
+    # one row, point-mirrored into the second; mirror-symmetric in unit size, so the
+    # gate stubs of the two rows never meet
+    order = [None, pair[0], diode, replica[0], cascodes[0], bias, cascodes[1], replica[1], diode, pair[1], None]
 
-    unit = transistor(kit, pair[0])
     dummy = transistor(kit, pair[0], fingers=1)
-    shape = {None: kit.geometry(dummy), "unit": kit.geometry(unit)}
-    height = shape["unit"]["activ"].height()
+    units = {None: dummy}
+    for instance in order[1:-1]:
+        units[instance.name] = transistor(kit, instance)
+    cell_of = lambda instance: units[None if instance is None else instance.name]
+    height = kit.geometry(units[pair[0].name])["activ"].height()
 
     columns, x = [], 0.0
     for instance in order:
-        geometry = shape[None] if instance is None else shape["unit"]
+        geometry = kit.geometry(cell_of(instance))
         columns.append((instance, x, geometry))
         x += geometry["activ"].width() + UNIT_GAP
     width = x - UNIT_GAP
-    total = 2 * height + CHANNEL
+
+    # drain and source tracks over each row, gate tracks in the channel between the rows
+    outputs = [cascodes[0].nets[0], cascodes[1].nets[0]]
+    nets = [pair[0].nets[0], replica[0].nets[0], bias.nets[0], diode.nets[0], *outputs, source]
+    span = (height - 2 * 0.3 - (len(nets) - 1) * TRACK_GAP) / len(nets)
+    tracks = {net: (0.3 + n * (span + TRACK_GAP), 0.3 + n * (span + TRACK_GAP) + span) for n, net in enumerate(nets)}
+    gates = [pair[0].nets[1], bias.nets[1], pair[1].nets[1], diode.nets[1]]
+    channel, y = {}, height + CHANNEL_MARGIN
+    for net in gates:
+        wide = RF_TRACK if net in (pair[0].nets[1], pair[1].nets[1]) else GATE_TRACK
+        channel[net] = (y, y + wide)
+        y += wide + CHANNEL_GAP
+    total = y - CHANNEL_GAP + CHANNEL_MARGIN + height
     turn = pya.DTrans(2, False, width, total)
     frames = (pya.DTrans(), turn)
-
-    drains = [pair[0].nets[0], bias.nets[0], replica[0].nets[0], source]
-    span = (height - 2 * 0.3 - 3 * TRACK_GAP) / 4
-    tracks = {net: (0.3 + n * (span + TRACK_GAP), 0.3 + n * (span + TRACK_GAP) + span) for n, net in enumerate(drains)}
-    gates = [pair[0].nets[1], bias.nets[1], pair[1].nets[1]]
-    channel = {net: (height + 0.9 + 0.8 * n - GATE_TRACK / 2, height + 0.9 + 0.8 * n + GATE_TRACK / 2) for n, net in enumerate(gates)}
 
     # guard ring and tracks
     ring = box_of(-CLEARANCE - RING, -CLEARANCE - RING, width + CLEARANCE + RING, total + CLEARANCE + RING)
@@ -123,7 +145,7 @@ def detector(canvas, kit, devices):
         origin = pya.DPoint(left, 0)
         place = pya.DTrans(left - activ.left, -activ.bottom)
         for frame in frames:
-            canvas.place(dummy if instance is None else unit, frame * place)
+            canvas.place(cell_of(instance), frame * place)
             metal = gate_bar(canvas, frame, geometry, origin, tie=instance is None)
             for n, strip in enumerate(geometry["metal1"]):
                 middle = left + strip.center().x - activ.left
@@ -132,7 +154,7 @@ def detector(canvas, kit, devices):
                     canvas.dbox("metal1", frame * box_of(middle - 0.13, height - 0.1, middle + 0.13, metal.top))
                     net = source
                 else:
-                    net = source if n % 2 == 0 else instance.nets[0]
+                    net = instance.nets[2] if n % 2 == 0 else instance.nets[0]
                 bottom, top = tracks[net]
                 canvas.cuts_in(frame, "via1", middle - 0.1, bottom + 0.1, middle + 0.1, top - 0.1)
             if instance is not None:
@@ -140,24 +162,29 @@ def detector(canvas, kit, devices):
                 stub = frame * box_of(left + 0.5, 0, left + 0.8, 1)
                 low, high = channel[instance.nets[1]]
                 middle = (low + high) / 2
-                canvas.box("metal1", stub.left, min(bar.bottom, middle - 0.145), stub.right, max(bar.top, middle + 0.145))
-                canvas.cuts("via1", stub.left, middle - 0.1, stub.right, middle + 0.1)
+                spread = (high - low) / 2 - 0.05
+                canvas.box("metal1", stub.left, min(bar.bottom, middle - spread), stub.right, max(bar.top, middle + spread))
+                canvas.cuts("via1", stub.left, middle - spread + 0.05, stub.right, middle + spread - 0.05)
 
-    # drain risers
+    # risers join each net of the two rows, one column per net of a unit
     risers = {}
     for instance, left, geometry in columns:
         if instance is None:
             continue
-        net, middle = instance.nets[0], left + geometry["activ"].width() / 2
-        spots = [frame * box_of(0, tracks[net][0], 1, tracks[net][1]) for frame in frames]
-        if net in channel:
-            spots.append(box_of(0, channel[net][0], 1, channel[net][1]))
-        for spot in spots:
-            canvas.cuts("via2", middle - COLUMN / 2 + 0.05, spot.bottom + 0.05, middle + COLUMN / 2 - 0.05, spot.top - 0.05)
-        risers.setdefault(net, []).append((middle, min(spot.bottom for spot in spots), max(spot.top for spot in spots)))
+        joined = [net for net in (instance.nets[0], instance.nets[2]) if net != source]
+        centre = left + geometry["activ"].width() / 2
+        offsets = [0.0] if len(joined) == 1 else [-RISER_OFFSET, RISER_OFFSET]
+        for net, offset in zip(joined, offsets):
+            middle = centre + offset
+            spots = [frame * box_of(0, tracks[net][0], 1, tracks[net][1]) for frame in frames]
+            if net in channel:
+                spots.append(box_of(0, channel[net][0], 1, channel[net][1]))
+            for spot in spots:
+                canvas.cuts("via2", middle - COLUMN / 2 + 0.05, spot.bottom + 0.05, middle + COLUMN / 2 - 0.05, spot.top - 0.05)
+            risers.setdefault(net, []).append((middle, min(spot.bottom for spot in spots), max(spot.top for spot in spots)))
 
     return {"ring": ring, "width": width, "height": height, "total": total, "channel": channel, "risers": risers,
-            "source": source, "gates": gates, "drains": drains}
+            "source": source, "gates": gates, "outputs": outputs}
 
 
 def heads(kit, cell):
@@ -290,7 +317,9 @@ def decap(canvas, kit, instance, right, bottom):
 
 
 def pin(canvas, kit, name, x, y):
-    stack = kit.cell("via_stack", b_layer="Metal2", t_layer="TopMetal2")
+    # arrays at every level, because single top vias put tens of ohms before the termination
+    stack = kit.cell("via_stack", b_layer="Metal2", t_layer="TopMetal2", vn_columns=PIN_VIAS, vn_rows=PIN_VIAS,
+                     vt1_columns=PIN_TOP_VIAS, vt1_rows=PIN_TOP_VIAS, vt2_columns=PIN_TOP_VIAS, vt2_rows=PIN_TOP_VIAS)
     canvas.place(stack, pya.DTrans(x, y))
     canvas.label("topmetal2", name, x, y)
     return kit.geometry(stack)["box"].moved(pya.DVector(x, y))
@@ -306,8 +335,9 @@ def main(netlist, out):
 
     array = detector(canvas, kit, devices)
     ring, channel, width = array["ring"], array["channel"], array["width"]
-    output, gate_net, replica_out, source = array["drains"]
-    plus, _, minus = array["gates"]
+    output, replica_out = array["outputs"]
+    source = array["source"]
+    plus, gate_net, minus, cascode_net = array["gates"]
     supply = devices["xmc"].nets[0]
     if {supply, source, plus, minus} != set(ports):
         raise ValueError(f"the ports {' '.join(ports)} are not the supplies and rf inputs that the layout labels")
@@ -333,24 +363,29 @@ def main(netlist, out):
         for x, low, high in risers:
             canvas.box("metal3", x - COLUMN / 2, low, x + COLUMN / 2, straps[net][1] if net in straps else high)
 
-    # bias resistor and the gate riser beside the array
+    # bias resistor into the cascode diode, and the risers beside the array
     riser = box_of(ring.right + 0.6, channel[gate_net][0], ring.right + 0.6 + COLUMN, channel[gate_net][1])
-    bias = bias_resistor(canvas, kit, by_prefix("xrb"), gate_net, riser.right + 0.8, ring.bottom + 0.45)
+    cascode_left = riser.right + 0.6
+    bias = bias_resistor(canvas, kit, by_prefix("xrb"), cascode_net, cascode_left + COLUMN + 0.8, ring.bottom + 0.45)
     head = bias["gate"]
-    canvas.box("metal2", riser.left, head.bottom, head.right, head.top)
+    low, high = channel[cascode_net]
+    cascode_riser = box_of(cascode_left, min(low, head.bottom), cascode_left + COLUMN, max(high, head.top))
+    canvas.dbox("metal3", cascode_riser)
+    canvas.box("metal2", cascode_riser.left, head.bottom, head.right, head.top)
     canvas.cuts("via1", head.left + 0.03, head.bottom + 0.03, head.right - 0.03, head.top - 0.03)
-    canvas.cuts("via2", riser.left + 0.05, head.bottom, riser.right - 0.05, head.top)
+    canvas.cuts("via2", cascode_riser.left + 0.05, head.bottom, cascode_riser.right - 0.05, head.top)
+    canvas.box("metal2", 0, low, cascode_riser.right, high)
+    canvas.cuts("via2", cascode_riser.left + 0.05, low + 0.05, cascode_riser.right - 0.05, high - 0.05)
+    canvas.label("metal2", cascode_net, width / 2, (low + high) / 2)
 
     # channel tracks out to the terminations and the riser
     ends_on = {net: next(one for one in by_prefix("xrt") if net in one.nets[:2] and gate_net in one.nets[:2]) for net in (plus, minus)}
     terminal = terminations(canvas, kit, ends_on[plus], ends_on[minus], ring.left - 1.2, sum(channel[gate_net]) / 2)
     lower, upper, joined = terminal["lower"], terminal["upper"], terminal["joined"]
-    link = 0.6
     for net, head in ((plus, lower), (minus, upper)):
         low, high = channel[net]
-        canvas.box("metal2", head.right - 0.1 - link, low, width, high)
-        canvas.box("metal2", head.right - 0.1 - link, min(low, head.bottom), head.right - 0.1, max(high, head.top))
-        canvas.box("metal2", head.left, head.bottom, head.right, head.top)
+        canvas.box("metal2", head.left, low, width, high)
+        canvas.box("metal2", head.left, min(low, head.bottom), head.right, max(high, head.top))
         canvas.cuts("via1", head.left + 0.05, head.bottom + 0.05, head.right - 0.05, head.top - 0.05)
     low, high = channel[gate_net]
     canvas.box("metal2", joined.left, low, riser.right, high)
@@ -358,11 +393,11 @@ def main(netlist, out):
     canvas.cuts("via2", riser.left + 0.05, low + 0.05, riser.right - 0.05, high - 0.05)
     canvas.label("metal2", gate_net, (ring.left + joined.right) / 2, (low + high) / 2)
 
-    # rf pins on the left edge
-    for net, head, shift in ((plus, lower, -0.5), (minus, upper, 0.5)):
+    # rf pins on the left edge, each strapped to its termination as wide as its via stack
+    for net, head, shift in ((plus, lower, -PIN_SHIFT), (minus, upper, PIN_SHIFT)):
         y = head.center().y + shift
-        pad = pin(canvas, kit, net, joined.left - 2.0, y)
-        canvas.box("metal2", pad.center().x - 0.35, min(y - 0.305, head.bottom), head.left + 1.0, max(y + 0.305, head.top))
+        pad = pin(canvas, kit, net, joined.left - PIN_DISTANCE, y)
+        canvas.box("metal2", pad.left, min(pad.bottom, head.bottom), head.right, max(pad.top, head.top))
 
     # decoupling capacitor on top
     cap = decap(canvas, kit, devices["xmc"], bias["right"] + 0.2, max(load["top"], bias["top"]) + 0.8)

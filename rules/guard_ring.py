@@ -81,11 +81,13 @@ def stretch_without_contacts(ring, hole, contacts, reach):
     return False
 
 
+# Metal1 over the ring that closes a loop around the gate
 def metal_loop(ring, metal1, gate):
+    loop = pya.Region()
     for polygon in pieces(metal1 & pya.Region(ring)):
         if any(encloses(hole, gate) for hole in hole_polygons(polygon)):
-            return True
-    return False
+            loop.insert(polygon)
+    return loop
 
 
 def surrounded(tap, gate):
@@ -127,9 +129,6 @@ def main():
     if not devices:
         give_up(f"no nmos device in {top.name}")
 
-    # only contacts under Metal1 tie the ring
-    joined = cont & metal1
-
     failures = 0
     for device in devices:
         gate = gates & pya.Region(device)
@@ -143,11 +142,13 @@ def main():
             reasons = None
             for ring, hole in enclosing:
                 faults = []
+                loop = metal_loop(ring, metal1, gate)
+                # only contacts under the loop's own Metal1 tie the ring
                 if stretch_without_contacts(ring, hole, cont, reach):
                     faults.append("no contacts over a stretch of ring")
-                elif stretch_without_contacts(ring, hole, joined, reach):
+                elif not loop.is_empty() and stretch_without_contacts(ring, hole, cont & loop, reach):
                     faults.append("contacts off Metal1 over a stretch of ring")
-                if not metal_loop(ring, metal1, gate):
+                if loop.is_empty():
                     faults.append("broken Metal1 over ring")
                 if not faults:
                     reasons = []

@@ -57,7 +57,7 @@ set drawn {
     good gap no_contacts outside broken_metal spacing_over spacing_under
     outside_first outside_second nested_inner_broken nested_outer_broken
     nested_metal_inside nested_contacts_inside pmos_outside no_nmos ntap_ring truncated
-    poly_across point_corner metal_off_contacts
+    poly_across point_corner metal_off_contacts metal_islands
 }
 set jobs {}
 foreach name $drawn {
@@ -172,6 +172,10 @@ test guard_ring-point-corner {sides that meet only at points are no ring} -body 
 
 test guard_ring-metal-off-contacts {Metal1 beside every contact fails} -body {
     verdict metal_off_contacts
+} -result {1 {nmos at (1.030, 0.500) um: contacts off Metal1 over a stretch of ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
+
+test guard_ring-metal-islands {contacts under Metal1 islands apart from the loop fail} -body {
+    verdict metal_islands
 } -result {1 {nmos at (1.030, 0.500) um: contacts off Metal1 over a stretch of ring} {guard ring: fail, 1 of 1 nmos devices outside a good ring}}
 
 test guard_ring-no-nmos {layout without nmos cannot be judged} -body {

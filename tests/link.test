@@ -359,13 +359,14 @@ if {[catch {
 }
 
 # g_m2nd of one detector device at its own bias, from three copies beside the schematic at
-# gate voltages 5 mV apart, with the gate and drain voltages copied by dependent sources
+# gate voltages 5 mV apart, with the gate and drain voltages copied by dependent sources; the
+# load is the transimpedance from the pair's drains (dp, under the cascode) to det
 set step 5e-3
 set squareNetlist [join [list {*}$typical \
     "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe" \
     "rsp sp rfp 50" "vsp sp mid dc 0 ac 0" "vsn mid sn dc 0 ac 0" "rsn sn rfn 50" \
-    "iinj 0 xdut.det dc 0 ac 1u" \
-    "edrain drain 0 xdut.det 0 1" "egate gate 0 xdut.vg 0 1" \
+    "iinj 0 xdut.dp dc 0 ac 1u" \
+    "edrain drain 0 xdut.dp 0 1" "egate gate 0 xdut.vg 0 1" \
     "vlow gate glow $step" "vhigh ghigh gate $step" \
     "vid0 drain d0 0" "vid1 drain d1 0" "vid2 drain d2 0" \
     "xlow d0 glow 0 0 sg13_lv_nmos w=50u l=0.5u ng=5 m=2" \
@@ -376,12 +377,12 @@ set squareControl {
     let id_low = i(vid0)
     let id_mid = i(vid1)
     let id_high = i(vid2)
-    let vdet = v(xdut.det)
+    let vdrain = v(xdut.dp)
     let vgate = v(xdut.vg)
     echo "id_low = $&id_low"
     echo "id_mid = $&id_mid"
     echo "id_high = $&id_high"
-    echo "vdet = $&vdet"
+    echo "vdrain = $&vdrain"
     echo "vgate = $&vgate"
     ac lin 1 10k 10k
     let load = mag(v(xdut.det)) / 1u
@@ -415,9 +416,9 @@ test link-square-law-rx-tt {square law with g_m2nd from an operating point again
     set amplitude [expr {$gate_peak / sqrt(2)}]
     set predicted [wake::link::responsivity $load [list [list $gm2 $amplitude] [list $gm2 $amplitude]] 100e-9]
     set simulated [dict get $rxValues responsivity_vpw]
-    puts [format "square law at tt: g_m2nd %.4g A/V2 at vg %.4f V, vdet %.4f V, load %.0f Ohm,\
+    puts [format "square law at tt: g_m2nd %.4g A/V2 at vg %.4f V, drain %.4f V, load %.0f Ohm,\
         gate %.4f mV peak; %.0f V/W predicted, %.0f V/W simulated (%+.1f %%)" \
-        $gm2 $vgate $vdet $load [expr {$gate_peak * 1e3}] $predicted $simulated \
+        $gm2 $vgate $vdrain $load [expr {$gate_peak * 1e3}] $predicted $simulated \
         [expr {100 * ($predicted - $simulated) / $simulated}]]
     puts [format "rx bench at tt: nep %.2f pW/rtHz (%.1f at 10 kHz, %.1f at 200 kHz), sensitivity %.2f dBm" \
         [dict get $rxFigures nep_pw] [dict get $rxFigures nep_10k_pw] [dict get $rxFigures nep_200k_pw] \
