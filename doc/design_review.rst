@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R12 come from a review of the front end's architecture before design started, in which concrete cases were worked through at the worst corner with ngspice probes and hand calculations. Findings S1 to S5 come from a second reading of the architecture and the specification, in which nothing was simulated. Of these only S2 could be simulated here so far, on the detector alone, and the other four concern parts that are not built yet. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
+Findings R1 to R12 come from a review of the front end's architecture before design started, in which concrete cases were worked through at the worst corner with ngspice probes and hand calculations. Findings S1 to S5 come from a second reading of the architecture and the specification, in which nothing was simulated. Findings T1 to T5 come from a review of the revised offset loop and detector bias after the first detector layout, with short ngspice probes and a discrete-time model of the loop. Of these only S2 could be simulated here so far, on the detector alone, and the other four concern parts that are not built yet. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,10 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The ``loop_open`` fault must fail the offset row on a value, not on a convergence error.
      - ``todo:fault-loop_open``
    * - R12
-     - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high.
+     - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high. The hand-sized detector ran at 2.0 times its 1:1 ratio at tt (Runs, section Mirror ratio at tt).
      - weakens responsivity_model, breaks current_low
-     - The tables carry a drain-voltage axis, and the sizer solves the bias branch and ``det`` together. The mirror gets matched drain voltages or enough length.
-     - The tables carry seven drain voltages from 0.05 V to 1.2 V, and the 20-size test of ``make test`` includes a diode at 0.15 V and the detector at 0.85 V. ``todo:sizer`` and ``todo:bias-core`` remain. The hand-sized detector runs at 2.0 times its 1:1 ratio at tt (Runs, section Mirror ratio at tt).
+     - Fixed. The detector and replica pairs are cascoded, and the cascode gates come from a diode stacked on the bias diode, so the pairs' drains sit at the bias diode's own drain voltage. The tables carry a drain-voltage axis for the sizer.
+     - The own spec row mirror_error holds the detector current within ±10 % of twice the bias resistor's current at every corner after extraction with wire resistance. The CI run at 29c609f gave 1.5 % (ss_cold) to 6.1 % (ff_hot) (Runs, section Cascoded detector at 29c609f). The sizer's prediction of I_det and v(``det``) is ``todo:sizer``.
    * - S1
      - The integrator's own offset, tens of microvolts at ``det``, is tens of millivolts at the chain output, as large as V_th. A die with +40 mV of integrator offset idles at +10 mV and reads 1 without a carrier, while the offset row reads better than a good die.
      - breaks wake on such dice
@@ -97,3 +97,28 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - breaks startup
      - ``din`` is ignored for the early end of ``settle`` until the worst-corner bias start-up time has passed after supply and clock are valid. A 1-to-0 transition in that time is tested.
      - ``todo:review-settle-early-exit``
+   * - T1
+     - With only A3 and A4 switched during settle, A1·A2 clipped beyond ±6 mV at ``det``, k was 0.011 per period and the hold pole kept the loop slower than 25 periods, so a 4 mV sample was still clipped after 100 periods.
+     - breaks offset and the ``loop_open`` fault, and the CI time limit
+     - In settle A2 to A4 run at low gain, the hold is bypassed, and a settle capacitor gives k of 0.2 to 0.4 per period. The threshold reference scales with the gain ratio, and the settle count comes from the discrete loop at the largest offset and the slowest corner.
+     - ``todo:offset-loop``, ``todo:startup``
+   * - T2
+     - The step s follows I''/I of the detector (1604 V⁻² at ss_cold, 616 V⁻² at ff_hot), while a threshold from a bias current over rhigh follows T, so δ/s spread 2.6 to 3.2 times and the mark margin at ff_hot fell to 1.1 σ.
+     - breaks wake at -40 dBm at the extreme corners
+     - V_th follows s, with a δ/s spread of at most 1.5:1 over the corners, and σ is integrated from f_HP. The sizer and the rx post script report δ/s and both margins per corner.
+     - ``todo:review-threshold-noise``
+   * - T3
+     - A·G_OF from 150 to 600 over the corners moved k from 0.21 to 0.84 and f_HP from 0.84 kHz to 3.3 kHz, outside the 0.5 kHz to 2.1 kHz window.
+     - breaks the loop corner window, weakens wake
+     - The A·G_OF spread is held within 2:1, C_s is kept at a few femtofarads, and the sizer reports A·G_OF, k and f_HP per corner from the discrete loop.
+     - ``todo:sizer``. ``lib/wake/link.tcl`` gives both the continuous form of f_HP and the exact -3 dB point of the sampled loop, which is 11 % lower at k = 0.28.
+   * - T4
+     - A replica-bias loop that holds v(``ref``) at a reference drop keeps I_det·R_L constant, so halving R_L moved the responsivity by only 4 % to 11 % and the ``load_halved`` fault passed every row.
+     - breaks the ``load_halved`` fault
+     - The cascoded bias of R12, whose current does not depend on the load. The fault's test states the responsivity that a hand calculation expects.
+     - The mirror_error row (R12), and ``todo:fault-load_halved``.
+   * - T5
+     - The kit's MIM is 1.5 fF/µm² on one layer, so 25 pF of capacitors took 16 700 µm², 40 % over the area target.
+     - puts the area row at risk
+     - MIM only for C_int, C_s and the settle capacitors. Hold and band-limit capacitors are MOS capacitors on driven nodes under the MIM, and the area is budgeted from the MIM footprint.
+     - ``todo:offset-loop``, ``todo:sizer``, and the area row

@@ -143,8 +143,8 @@ test link-responsivity-hand {30 kOhm, 2.4 mA/V^2 a device, matched 50 Ohm halves
     format %.1f [wake::link::responsivity 30e3 [list [list 2.4e-3 $amplitude] [list 2.4e-3 $amplitude]] 100e-9]
 } -result 3600.0
 
-# offset loop, with the plan's example of C_s = 7 fF and C_int = 5 pF at a loop gain of 200
-test link-loop-plan-example {k of 0.28 and a corner of 1.1 kHz at 800 kHz} -body {
+# offset loop, C_s = 7 fF and C_int = 5 pF at a loop gain of 200 (Wake-up front end architecture, section Integrator)
+test link-loop-example {k of 0.28 and a corner of 1.1 kHz at 800 kHz} -body {
     set k [wake::link::transfer_fraction 200 7e-15 5e-12]
     list [format %.2f $k] [format %.1f [expr {[wake::link::loop_corner $k 800e3] / 1e3}]]
 } -result {0.28 1.1}

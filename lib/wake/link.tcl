@@ -103,7 +103,7 @@ proc wake::link::fraction {k} {
     return $k
 }
 
-# the plan's form, valid while k is small
+# continuous approximation, valid while k is small
 proc wake::link::loop_corner {k clock {divide 32}} {
     variable pi
     set k [fraction $k]

@@ -4,6 +4,24 @@ nougat-wake is an always-on 2.45 GHz wake-up receiver front end on IHP SG13G2, b
 
 The cell `wakeup_fe` is described in `design/wakeup_fe.spice`. Its layout is generated from that netlist by KLayout Python scripts in `layout/`, which place the PDK's SG13_dev PCells. The testbenches in `benches/` are plain ngspice decks.
 
+## Detector
+
+| device | size | connection |
+|---|---|---|
+| M1, M2 | 100 µm / 0.5 µm each, two units of five 10 µm fingers | gates on `rfp` and `rfn`, drains joined at `dp` |
+| M3, M4 | as M1 | gates on `vg`, drains joined at `rp` |
+| MB | as M1 | diode on `vg`, the bias reference |
+| MC1, MC3 | 80 µm / 2 µm each | cascodes from `dp` to `det` and from `rp` to `ref`, gates on `vc` |
+| MCB | 40 µm / 2 µm, four units | diode from `vc` to `vg`, stacked on MB |
+| R_L | two rhigh segments of 1 µm / 11 µm each | from `vdd` to `det` and to `ref` |
+| R_B | four rhigh segments of 0.5 µm / 12.5 µm | from `vdd` to `vc`, sets the reference current |
+| R_T | rppd 4 µm / 0.5 µm (50 Ω) | from `rfp` and `rfn` to `vg` |
+| C_G | PMOS, 10 units of 10 µm / 10 µm | decouples `vg` |
+
+The pair and the replica each run at twice the current of the bias diode. The cascode diode carries the reference current at the cascodes' current density, so the pairs' drains sit at the bias diode's own drain voltage and the ratio holds even where `vg` is below 4 U_T (90 mV at ff_hot). The bias current is set by R_B alone and does not depend on the loads. The dc bench measures the detector and reference currents with copies of R_L and R_B held at the cell's own node voltages, and the own spec row mirror_error holds the detector current within ±10 % of twice the reference current. The gate leakage of C_G into `vg` adds to the bias diode's current and is part of that error (Runs, section Cascoded detector at 29c609f).
+
+All devices of the detector, replica, bias diode and cascodes sit in one array of two point-mirrored rows inside a ptap guard ring, with one-finger dummies at the row ends. Each row is mirror-symmetric in unit size, so the gate stubs of the two rows never meet in the channel between them. The RF pins are TopMetal2 via stacks with via arrays at every level, strapped to the terminations as wide as the stacks, because single top vias put tens of ohms in front of the 50 Ω terminations. The cell is extracted with wire resistance (`parasitics = "rc"`).
+
 ## Commands
 
 | command | does |
@@ -54,9 +72,9 @@ The decks in `benches/` are run by signoff on the extracted cell at every corner
 
 | bench | figures | method |
 |---|---|---|
-| `dc` | `idd_ua` | operating point |
+| `dc` | `idd_ua`, `det_ua`, `reference_ua`, `mirror_error_pct`, `vg_mv`, `vc_mv`, `det_v` | operating point, with copies of the `det` load and the bias resistor held at the cell's node voltages |
 | `rx` | `responsivity_vpw`, `responsivity_off_vpw`, `pin_nw`, `responsivity_short_vpw`, `short_error_pct` | 500 ns carrier burst at 2.45 GHz and at 24.5 MHz, and once without a carrier |
-| `rx`, through `benches/post.tcl` | `nep_pw`, `nep_10k_pw`, `nep_200k_pw`, `sensitivity_dbm` | ac and noise from 10 kHz to 200 kHz |
+| `rx`, through `benches/post.tcl` | `noise_uv`, `nep_pw`, `nep_10k_pw`, `nep_200k_pw`, `sensitivity_dbm` | ac and noise from 10 kHz to 200 kHz |
 
 Responsivity is the rise of v(`ref`) − v(`det`) over a burst of -40 dBm available power, divided by that power. For the noise figures the deck injects an AC test current into `det`, which gives the gain A(f) from `det` to the output, and runs `.noise` on the output. Until the baseband chain exists the output is v(`det`) − v(`ref`). The post script reads both spectra and the responsivity from the run folder and computes NEP(f) = √S_out(f) / (|A(f)|·R_v). `nep_pw` is its power average over 10 kHz to 200 kHz, and `sensitivity_dbm` follows from it with a 200 kHz bandwidth and an SNR_min of 11 dB. The script fails on a missing file, a line that does not parse, spectra on different frequencies, data that do not cover the band, and a responsivity that is not positive.
 

@@ -99,3 +99,46 @@ In `make test` of the same run, the square law with g_m2nd from a second differe
 | `make` | 0 s | 0 min |
 | `signoff run` (drc 15 s, spec 179 s) | 181 s | 15.1 min |
 | whole | 7.1 min | 28.3 min |
+
+## Cascoded detector at 29c609f
+
+`.ci/run` on a clean clone at 29c609f with an empty HOME, on a machine with 8 cores. The verdict was SIGNOFF OPEN with lock, drc, lvs and pex passed. The detector and replica pairs are cascoded, the cell is extracted with wire resistance, and the dc bench measures the detector and reference currents.
+
+| corner | supply current (µA) | detector current (µA) | reference current (µA) | mirror error (%) | v(`vg`) (mV) | v(`vc`) (mV) | v(`det`) (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 25.7 | 10.31 | 5.022 | +2.7 | 168 | 380 | 0.861 |
+| ss_cold | 13.8 | 5.55 | 2.734 | +1.5 | 263 | 552 | 0.935 |
+| ss_hot | 24.1 | 9.71 | 4.732 | +2.6 | 155 | 358 | 0.852 |
+| ff_cold | 28.1 | 11.29 | 5.491 | +2.8 | 189 | 416 | 0.875 |
+| ff_hot | 47.0 | 18.99 | 8.955 | +6.1 | 90 | 240 | 0.790 |
+
+| corner | responsivity (V/W) | NEP at 10 kHz (pW/√Hz) | NEP at 200 kHz (pW/√Hz) | `nep_pw` (pW/√Hz) | `sensitivity_dbm` |
+|---|---|---|---|---|---|
+| tt | 3478 | 56.8 | 26.8 | 31.7 | -37.5 |
+| ss_cold | 5228 | 34.4 | 18.6 | 21.0 | -39.3 |
+| ss_hot | 2737 | 73.3 | 36.2 | 42.2 | -36.2 |
+| ff_cold | 4984 | 39.0 | 17.2 | 20.9 | -39.3 |
+| ff_hot | 2363 | 85.4 | 35.9 | 44.5 | -36.0 |
+
+The mirror error holds within ±10 % at every corner, and the responsivity stays above 2 kV/W. Part of the error at ff_hot is the gate leakage of the PMOS decoupling capacitor into `vg`. `mirror_split.sp`, a flat copy of the schematic at ff_hot with ammeters in the pair and the bias diode, run from this folder with the PDK's `.spiceinit` beside it and `PDK=ihp-sg13g2`, gave 5.90 % against the bias resistor's current and 3.51 % against the diode's own current, so 2.4 points of the error are leakage. The rest follows from the pair's drains, which sat 12.2 mV above `vg` in the same run. NEP rose from 26.9 pW/√Hz to 31.7 pW/√Hz at tt against the CI run at 3eb6a15. The loads grew by 10 % and the cascodes raise the impedance at `det`, so the output noise of both pairs and loads rose by 34 % while the responsivity rose by 14 %. The square-law test of `make test` in the same run found 30.9 kΩ from the pair's drains to `det` at tt, against 24.9 kΩ from `det` itself before.
+
+The same sources were built in a second checkout, extracted with capacitance only (`parasitics = "c"`), and `signoff sim` ran the rx bench on that extraction at every corner.
+
+| corner | capacitance only (V/W) | with wire resistance (V/W) | difference |
+|---|---|---|---|
+| tt | 3484.0 | 3478.1 | -0.17 % |
+| ss_cold | 5260.3 | 5227.9 | -0.62 % |
+| ss_hot | 2736.9 | 2737.0 | 0.00 % |
+| ff_cold | 5005.6 | 4983.6 | -0.44 % |
+| ff_hot | 2357.1 | 2362.7 | +0.24 % |
+
+The first layout lost 15 % to 16 % with wire resistance. Its RF pins were TopMetal2 via stacks with one TopVia1 and one TopVia2, and its extraction with wire resistance at f109ca7 put about 13 Ω between the `rfp` pin and its termination, over two paths of 23 Ω and 31 Ω. With 2 × 2 top vias, 6 × 6 lower vias and straps as wide as the stacks, the pin reaches the termination through 4.7 Ω and the node that feeds the gate tracks through 2.6 Ω, which leaves the responsivity within 1 % of the capacitance-only figure.
+
+`effective_resistance.py` solves the extracted resistor network of a net with its port grounded. On `vss` the largest effective resistance from any piece to the port was 630 Ω, on the substrate terminal of a bias rhigh segment, and every rhigh and rppd substrate terminal lay between 255 Ω and 630 Ω. Every nmos terminal lay within 21.5 Ω of the port (the gates of the end dummies, tied through their gate bars), and the sources of the active devices within 10.2 Ω. The first layout, extracted the same way at f109ca7, gave 568 Ω on an rhigh substrate terminal and 18.7 Ω on the dummy gates. The resistors of 0.1 MΩ and more between `vss` pieces are branches of the reduced network in parallel with paths of a few ohms, so no active device and no ring segment hangs on them, and none needed a new metal tie.
+
+| step | wall | CPU |
+|---|---|---|
+| `make test` (tables 52 s, layout, 205 tests) | 220 s | 12.3 min |
+| `make` | 0 s | 0 min |
+| `signoff run` (drc 16 s, spec 719 s) | 721 s | 56.8 min |
+| whole | 15.7 min | 69.2 min |
