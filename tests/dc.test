@@ -1,0 +1,83 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require wake
+set work [file join $root build dc_tests]
+file delete -force $work
+file mkdir $work
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench_parts {file} {
+    if {![regexp {^[^\n]*\n(.*)\n\.control\n(.*)\n\.endc\n} [read_text $file] - netlist control]} {
+        error "no control block in $file"
+    }
+    return [list $netlist $control]
+}
+
+# the schematic with ammeters in the pair's drains and at the top of the bias resistor
+proc metered_schematic {} {
+    set lines {}
+    foreach line [split [read_text [file join $::root design wakeup_fe.spice]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            xm1 - xm2 {
+                set name [lindex $words 0]
+                lappend lines "vmeter_$name [lindex $words 1] drain_$name 0" \
+                    [join [lreplace $words 1 1 drain_$name]]
+            }
+            xrb1 {
+                lappend lines "vmeter_bias [lindex $words 1] bias_top 0" [join [lreplace $words 1 1 bias_top]]
+            }
+            default { lappend lines $line }
+        }
+    }
+    return [join $lines \n]
+}
+
+set hot [list ".lib cornerMOSlv.lib mos_ff" ".lib cornerRES.lib res_bcs" ".lib cornerCAP.lib cap_bcs" \
+    ".temp 85" ".param vdd=1.2"]
+lassign [bench_parts [file join $root benches dc.sp]] dcNetlist dcControl
+set dcError ""
+set dcValues {}
+set meterValues {}
+if {[catch {
+    set dcValues [wake::ngspice::run [file join $work dc_ff_hot] \
+        [join [list {*}$hot ".include [file join $root design wakeup_fe.spice]" $dcNetlist] \n] $dcControl \
+        -title "dc bench at ff_hot"]
+    set meterValues [wake::ngspice::run [file join $work meters_ff_hot] \
+        [join [list {*}$hot [metered_schematic] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe"] \n] {
+            op
+            let det_ua = (i(v.xdut.vmeter_xm1) + i(v.xdut.vmeter_xm2)) * 1e6
+            let reference_ua = i(v.xdut.vmeter_bias) * 1e6
+            echo "det_ua = $&det_ua"
+            echo "reference_ua = $&reference_ua"
+        } -title "ammeters at ff_hot"]
+} message]} {
+    set dcError $message
+}
+
+# the resistor copies against ammeters, the corner where the mirror error is largest
+test dc-copies-against-ammeters {detector and reference currents of the dc bench within 0.5 % of ammeters at ff_hot} -body {
+    if {$dcError ne ""} { error $dcError }
+    set detector [dict get $dcValues det_ua]
+    set reference [dict get $dcValues reference_ua]
+    set meteredDetector [dict get $meterValues det_ua]
+    set meteredReference [dict get $meterValues reference_ua]
+    set error [expr {100 * ($meteredDetector / (2 * $meteredReference) - 1)}]
+    puts [format "dc bench at ff_hot: detector %.4f uA against %.4f uA, reference %.4f uA against %.4f uA,\
+        mirror error %.3f %% against %.3f %%" $detector $meteredDetector $reference $meteredReference \
+        [dict get $dcValues mirror_error_pct] $error]
+    list [expr {abs($detector / $meteredDetector - 1) < 0.005}] \
+        [expr {abs($reference / $meteredReference - 1) < 0.005}] \
+        [expr {abs([dict get $dcValues mirror_error_pct] - $error) < 0.5}]
+} -result {1 1 1}
+
+cleanupTests
