@@ -8,19 +8,7 @@ set work [file join $root build dc_tests]
 file delete -force $work
 file mkdir $work
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc bench_parts {file} {
-    if {![regexp {^[^\n]*\n(.*)\n\.control\n(.*)\n\.endc\n} [read_text $file] - netlist control]} {
-        error "no control block in $file"
-    }
-    return [list $netlist $control]
-}
+source [file join $root tests cases benches.tcl]
 
 # the schematic with ammeters in the pair's drains and at the top of the bias resistor
 proc metered_schematic {} {
@@ -42,8 +30,7 @@ proc metered_schematic {} {
     return [join $lines \n]
 }
 
-set hot [list ".lib cornerMOSlv.lib mos_ff" ".lib cornerRES.lib res_bcs" ".lib cornerCAP.lib cap_bcs" \
-    ".temp 85" ".param vdd=1.2"]
+set hot [corner_header ff bcs 85]
 lassign [bench_parts [file join $root benches dc.sp]] dcNetlist dcControl
 set dcError ""
 set dcValues {}

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require wake
 source [file join $root tests cases post spectra.tcl]
+source [file join $root tests cases benches.tcl]
 set work [file join $root build link_tests]
 file delete -force $work
 file mkdir $work
@@ -333,18 +334,8 @@ test link-post-no-folder {post script without a folder or SIGNOFF_DIR} -body {
 } -result {1 {post.tcl: no folder given and SIGNOFF_DIR is not set}}
 
 # the rx bench on the schematic at tt, run as signoff would with the kit's typical corner
-proc bench_parts {file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    if {![regexp {^[^\n]*\n(.*)\n\.control\n(.*)\n\.endc\n} $text - netlist control]} {
-        error "no control block in $file"
-    }
-    return [list $netlist $control]
-}
-
-set typical [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
-    ".temp 27" ".param vdd=1.2" ".include [file join $root design wakeup_fe.spice]"]
+set typical [list {*}[corner_header tt typ 27] ".include [file join $root design wakeup_fe.spice]"]
+set detector [design_device $root xm1]
 lassign [bench_parts [file join $root benches rx.sp]] rxNetlist rxControl
 set rxFolder [file join $work rx_tt]
 set rxError ""
@@ -369,9 +360,7 @@ set squareNetlist [join [list {*}$typical \
     "edrain drain 0 xdut.dp 0 1" "egate gate 0 xdut.vg 0 1" \
     "vlow gate glow $step" "vhigh ghigh gate $step" \
     "vid0 drain d0 0" "vid1 drain d1 0" "vid2 drain d2 0" \
-    "xlow d0 glow 0 0 sg13_lv_nmos w=50u l=0.5u ng=5 m=2" \
-    "xmid d1 gate 0 0 sg13_lv_nmos w=50u l=0.5u ng=5 m=2" \
-    "xhigh d2 ghigh 0 0 sg13_lv_nmos w=50u l=0.5u ng=5 m=2"] \n]
+    "xlow d0 glow 0 0 $detector" "xmid d1 gate 0 0 $detector" "xhigh d2 ghigh 0 0 $detector"] \n]
 set squareControl {
     op
     let id_low = i(vid0)
