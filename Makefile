@@ -8,10 +8,11 @@ TCLSH ?= tclsh
 
 GDS := build/gds/wakeup_fe.gds
 TABLES := build/gmid/complete
+SIZING := build/sizing/sizing.csv
 
-.PHONY: all tables layout test signoff clean
+.PHONY: all tables sizing design layout test signoff clean
 
-all: tables layout
+all: tables sizing layout
 
 tables: $(TABLES)
 
@@ -20,6 +21,16 @@ $(TABLES): bin/wake lib/wake/pkgIndex.tcl lib/wake/ngspice.tcl lib/wake/gmid.tcl
 	$(TCLSH) bin/wake tables
 	@touch $@
 
+sizing: $(SIZING)
+
+$(SIZING): $(TABLES) bin/wake $(wildcard lib/wake/*.tcl)
+	$(TCLSH) bin/wake size
+
+# takes a fresh sizing into the committed netlist and predictions
+design: $(SIZING)
+	cp build/sizing/wakeup_fe.spice design/wakeup_fe.spice
+	cp build/sizing/sizing.csv design/sizing.csv
+
 layout: $(GDS)
 
 # The PCell library writes modules of fixed names into TMPDIR, so each run gets one of its own.
@@ -27,7 +38,7 @@ $(GDS): design/wakeup_fe.spice $(wildcard layout/*.py)
 	@mkdir -p $(dir $@) build/tmp/layout
 	TMPDIR=$(abspath build/tmp/layout) $(KLAYOUT) -zz -r layout/wakeup_fe.py -rd netlist=design/wakeup_fe.spice -rd out=$@
 
-test: tables layout
+test: tables sizing layout
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Post script of the rx bench. It reads the bench's run folder (SIGNOFF_DIR, or the first
-# argument) and prints the band-averaged NEP and the sensitivity.
+# argument) and prints the band-averaged NEP, the sensitivity, and the responsivity against the
+# sizing's prediction for SIGNOFF_CORNER (from design/sizing.csv, or the second argument).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require wake
@@ -54,7 +55,7 @@ proc post::columns {folder name count} {
     return $rows
 }
 
-proc post::evaluate {folder} {
+proc post::evaluate {folder sizing corner} {
     variable low
     variable high
     variable bandwidth
@@ -64,6 +65,10 @@ proc post::evaluate {folder} {
     if {$responsivity <= 0} {
         error "responsivity is $responsivity V/W, but a carrier must raise v(ref) - v(det)"
     }
+    if {![dict exists $wake::sizer::corners $corner]} {
+        error "SIGNOFF_CORNER $corner is no corner of the sizing"
+    }
+    set predicted [dict get [wake::sizer::read_csv $sizing] $corner responsivity_vpw]
 
     set gains [columns $folder rx_gain.dat 3]
     set noises [columns $folder rx_noise.dat 2]
@@ -94,14 +99,15 @@ proc post::evaluate {folder} {
         nep_pw [expr {$nep * 1e12}] \
         nep_10k_pw [expr {[wake::link::density_at $frequencies $densities $low] * 1e12}] \
         nep_200k_pw [expr {[wake::link::density_at $frequencies $densities $high] * 1e12}] \
-        sensitivity_dbm [wake::link::sensitivity $nep $bandwidth $snr]]
+        sensitivity_dbm [wake::link::sensitivity $nep $bandwidth $snr] \
+        responsivity_error_pct [expr {100 * ($responsivity / $predicted - 1)}]]
 }
 
-if {[llength $argv] > 1} {
-    puts stderr "usage: post.tcl ?FOLDER?"
+if {[llength $argv] > 2} {
+    puts stderr "usage: post.tcl ?FOLDER? ?SIZING?"
     exit 2
 }
-if {[llength $argv] == 1} {
+if {[llength $argv] >= 1} {
     set folder [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set folder $env(SIGNOFF_DIR)
@@ -109,7 +115,16 @@ if {[llength $argv] == 1} {
     puts stderr "post.tcl: no folder given and SIGNOFF_DIR is not set"
     exit 2
 }
-if {[catch {post::evaluate $folder} figures]} {
+if {[llength $argv] == 2} {
+    set sizing [lindex $argv 1]
+} else {
+    set sizing [file join $root design sizing.csv]
+}
+if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+    puts stderr "post.tcl: SIGNOFF_CORNER is not set"
+    exit 2
+}
+if {[catch {post::evaluate $folder $sizing $env(SIGNOFF_CORNER)} figures]} {
     puts stderr "post.tcl: $figures"
     exit 1
 }

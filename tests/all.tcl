@@ -21,7 +21,9 @@ if {[file exists $missFile]} {
 
 tcltest::configure -testdir $testDir -tmpdir [file join $root build tests] \
     -outfile $outFile -errfile $outFile -verbose {body error} {*}$argv
-tcltest::configure -file *.test
+if {"-file" ni $argv} {
+    tcltest::configure -file *.test
+}
 
 # each file runs in a child interpreter; counts come back through the output file
 tcltest::runAllTests
