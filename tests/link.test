@@ -222,10 +222,25 @@ test link-density-at {log-log between grid points, error outside} -body {
         [catch {wake::link::density_at {1e4 4e4} {2 1} 5e4} message] $message
 } -result {1.414 1 {50000.0 Hz lies outside the data}}
 
-# the post script on synthetic run folders
-proc post {folder} {
+# the post script on synthetic run folders, at a corner of the tests' own sizing
+set postSizing [file join $root tests cases post sizing.csv]
+
+proc post {folder args} {
+    set settings [dict create -corner tt -sizing $::postSizing]
+    foreach {option value} $args {
+        if {![dict exists $settings $option]} {
+            error "no option $option"
+        }
+        dict set settings $option $value
+    }
     set script [file join $::root benches post.tcl]
-    if {[catch {exec tclsh $script $folder 2>@1} output options]} {
+    set corner [dict get $settings -corner]
+    if {$corner eq ""} {
+        set environment [list env -u SIGNOFF_CORNER]
+    } else {
+        set environment [list env SIGNOFF_CORNER=$corner]
+    }
+    if {[catch {exec {*}$environment tclsh $script $folder [dict get $settings -sizing] 2>@1} output options]} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             return -code error "post script did not run: $output"
         }
@@ -273,6 +288,35 @@ test link-post-responsivity {twice the responsivity halves the NEP} -body {
     set figures [post [synthetic doubled -responsivity 4000]]
     close_to [dict get $figures nep_pw] 25 1e-5
 } -result 1
+
+# responsivity error by hand, 100 (simulated / predicted - 1), with the sizing's 2500 V/W at ss_cold,
+# 1600 V/W at ss_hot, 4000 V/W at ff_cold and 1250 V/W at ff_hot
+foreach {name corner responsivity error} {
+    ss_cold_under ss_cold 2000 -20
+    ss_hot_over ss_hot 2000 25
+    ff_cold_under ff_cold 3000 -25
+    ff_hot_over ff_hot 1500 20
+    tt_equal tt 2000 0
+} {
+    test link-post-responsivity-error-$name "$responsivity V/W simulated at $corner is $error % off the prediction" -body {
+        dict get [post [synthetic error_$name -responsivity $responsivity] -corner $corner] responsivity_error_pct
+    } -result $error
+}
+
+foreach {name options message} [list \
+    no_corner {-corner {}} \
+        {post.tcl: SIGNOFF_CORNER is not set} \
+    unknown_corner {-corner fs_hot} \
+        {post.tcl: SIGNOFF_CORNER fs_hot is no corner of the sizing} \
+    no_sizing [list -sizing [file join $work no_sizing.csv]] \
+        "post.tcl: no sizing file [file join $work no_sizing.csv]" \
+    garbled_sizing [list -sizing [file join $root tests cases post sizing_garbled.csv]] \
+        "post.tcl: [file join $root tests cases post sizing_garbled.csv] line 5 responsivity_vpw is not a number: 1600x" \
+] {
+    test link-post-fails-$name "post script fails on $name" -body {
+        post [synthetic sizing_$name] {*}$options
+    } -returnCodes error -result $message
+}
 
 proc lines_of {shape} {
     set folder [synthetic lines_$shape -shape $shape]
@@ -344,7 +388,7 @@ set rxFigures {}
 if {[catch {
     set rxValues [wake::ngspice::run $rxFolder [join [list {*}$typical $rxNetlist] \n] $rxControl \
         -title "rx bench at tt"]
-    set rxFigures [post $rxFolder]
+    set rxFigures [post $rxFolder -sizing [file join $root design sizing.csv]]
 } message]} {
     set rxError $message
 }
@@ -409,9 +453,10 @@ test link-square-law-rx-tt {square law with g_m2nd from an operating point again
         gate %.4f mV peak; %.0f V/W predicted, %.0f V/W simulated (%+.1f %%)" \
         $gm2 $vgate $vdrain $load [expr {$gate_peak * 1e3}] $predicted $simulated \
         [expr {100 * ($predicted - $simulated) / $simulated}]]
-    puts [format "rx bench at tt: nep %.2f pW/rtHz (%.1f at 10 kHz, %.1f at 200 kHz), sensitivity %.2f dBm" \
+    puts [format "rx bench at tt: nep %.2f pW/rtHz (%.1f at 10 kHz, %.1f at 200 kHz), sensitivity %.2f dBm,\
+        responsivity %+.2f %% off the sizing" \
         [dict get $rxFigures nep_pw] [dict get $rxFigures nep_10k_pw] [dict get $rxFigures nep_200k_pw] \
-        [dict get $rxFigures sensitivity_dbm]]
+        [dict get $rxFigures sensitivity_dbm] [dict get $rxFigures responsivity_error_pct]]
     close_to $predicted $simulated 0.10
 } -result 1
 
