@@ -69,6 +69,9 @@ proc post::evaluate {folder sizing corner} {
         error "SIGNOFF_CORNER $corner is no corner of the sizing"
     }
     set predicted [dict get [wake::sizer::read_csv $sizing] $corner responsivity_vpw]
+    if {$predicted <= 0} {
+        error "the sizing predicts $predicted V/W at $corner, which is no responsivity"
+    }
 
     set gains [columns $folder rx_gain.dat 3]
     set noises [columns $folder rx_noise.dat 2]

@@ -312,6 +312,8 @@ foreach {name options message} [list \
         "post.tcl: no sizing file [file join $work no_sizing.csv]" \
     garbled_sizing [list -sizing [file join $root tests cases post sizing_garbled.csv]] \
         "post.tcl: [file join $root tests cases post sizing_garbled.csv] line 5 responsivity_vpw is not a number: 1600x" \
+    zero_prediction [list -sizing [file join $root tests cases post sizing_zero.csv]] \
+        {post.tcl: the sizing predicts 0.0 V/W at tt, which is no responsivity} \
 ] {
     test link-post-fails-$name "post script fails on $name" -body {
         post [synthetic sizing_$name] {*}$options

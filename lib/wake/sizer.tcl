@@ -20,8 +20,8 @@ namespace eval wake::sizer {
     variable fingerWidths {5 10}
     variable lengths {0.5 0.7 1 1.4 2 2.8}
     variable fingerCounts {2 3 4 5 6 8 10}
-    variable currents {3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8}
-    variable loadLengths {8 10 12 14 16 18 20 22 24}
+    variable currents {3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8 9 10 11 12 13 14}
+    variable loadLengths {4 6 8 10 12 14 16 18 20 22 24}
 
     # fixed parts, in the proportions that the layout's array needs
     variable loadWidth 1
@@ -203,7 +203,7 @@ proc wake::sizer::interpolate {xs ys x} {
             set x1 [lindex $xs $i-1]
             set y1 [lindex $ys $i-1]
             set y2 [lindex $ys $i]
-            return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
+            return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / double($x2 - $x1)}]
         }
     }
     return [lindex $ys end]
@@ -260,6 +260,9 @@ proc wake::sizer::diode_gate {curve density} {
     }
     set d1 [lindex $densities $lower]
     set d2 [lindex $densities $upper]
+    if {$d2 <= $d1} {
+        error [format "the diode curve does not rise at %.3g A/um" $d1]
+    }
     set fraction [expr {log($density / $d1) / log($d2 / $d1)}]
     return [expr {[lindex $gates $lower] + $fraction * ([lindex $gates $upper] - [lindex $gates $lower])}]
 }
@@ -325,7 +328,7 @@ proc wake::sizer::bias_point {point record curves resistance} {
         set top [expr {$gate + $stacked + [wake::sizer::body_shift $record $cascodeLength $finger $gate]}]
         return [list [expr {$current * $resistance - ($supply - $top)}] $current $top]
     }}
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 32} {incr k} {
         set middle [expr {($lower + $upper) / 2}]
         if {[lindex [apply $excess $middle] 0] > 0} {
             set upper $middle
@@ -513,7 +516,7 @@ proc wake::sizer::worst_of {figures name} {
             error "corner $corner has no $name"
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
             error "corner $corner has $name = $value, which is no number"
         }
         if {$found eq "" || ($sense eq "least" && $value < [lindex $found 1])
