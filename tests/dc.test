@@ -10,26 +10,6 @@ file mkdir $work
 
 source [file join $root tests cases benches.tcl]
 
-# the schematic with ammeters in the pair's drains and at the top of the bias resistor
-proc metered_schematic {} {
-    set lines {}
-    foreach line [split [read_text [file join $::root design wakeup_fe.spice]] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            xm1 - xm2 {
-                set name [lindex $words 0]
-                lappend lines "vmeter_$name [lindex $words 1] drain_$name 0" \
-                    [join [lreplace $words 1 1 drain_$name]]
-            }
-            xrb1 {
-                lappend lines "vmeter_bias [lindex $words 1] bias_top 0" [join [lreplace $words 1 1 bias_top]]
-            }
-            default { lappend lines $line }
-        }
-    }
-    return [join $lines \n]
-}
-
 set hot [corner_header ff bcs 85]
 lassign [bench_parts [file join $root benches dc.sp]] dcNetlist dcControl
 set dcError ""
@@ -39,14 +19,9 @@ if {[catch {
     set dcValues [wake::ngspice::run [file join $work dc_ff_hot] \
         [join [list {*}$hot ".include [file join $root design wakeup_fe.spice]" $dcNetlist] \n] $dcControl \
         -title "dc bench at ff_hot"]
-    set meterValues [wake::ngspice::run [file join $work meters_ff_hot] \
-        [join [list {*}$hot [metered_schematic] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe"] \n] {
-            op
-            let det_ua = (i(v.xdut.vmeter_xm1) + i(v.xdut.vmeter_xm2)) * 1e6
-            let reference_ua = i(v.xdut.vmeter_bias) * 1e6
-            echo "det_ua = $&det_ua"
-            echo "reference_ua = $&reference_ua"
-        } -title "ammeters at ff_hot"]
+    lassign [metered_deck $root $hot] meterNetlist meterControl
+    set meterValues [wake::ngspice::run [file join $work meters_ff_hot] $meterNetlist $meterControl \
+        -title "ammeters at ff_hot"]
 } message]} {
     set dcError $message
 }

@@ -31,3 +31,38 @@ proc design_device {root name} {
     }
     error "no device $name in the design netlist"
 }
+
+# the schematic with ammeters in the pair's drains and at the top of the bias resistor
+proc metered_schematic {root} {
+    set lines {}
+    foreach line [split [read_text [file join $root design wakeup_fe.spice]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            xm1 - xm2 {
+                set name [lindex $words 0]
+                lappend lines "vmeter_$name [lindex $words 1] drain_$name 0" \
+                    [join [lreplace $words 1 1 drain_$name]]
+            }
+            xrb1 {
+                lappend lines "vmeter_bias [lindex $words 1] bias_top 0" [join [lreplace $words 1 1 bias_top]]
+            }
+            default { lappend lines $line }
+        }
+    }
+    return [join $lines \n]
+}
+
+# operating point of the metered schematic under a corner header: detector and reference currents, v(det)
+proc metered_deck {root header} {
+    set netlist [join [list {*}$header [metered_schematic $root] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe"] \n]
+    set control {
+        op
+        let det_ua = (i(v.xdut.vmeter_xm1) + i(v.xdut.vmeter_xm2)) * 1e6
+        let reference_ua = i(v.xdut.vmeter_bias) * 1e6
+        let det_v = v(xdut.det)
+        echo "det_ua = $&det_ua"
+        echo "reference_ua = $&reference_ua"
+        echo "det_v = $&det_v"
+    }
+    return [list $netlist $control]
+}
