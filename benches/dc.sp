@@ -11,9 +11,9 @@ xcopy_det1 det_top det_mid 0 rhigh w=1u l=18u
 xcopy_det2 det_mid det_end 0 rhigh w=1u l=18u
 ecopy_det det_end 0 xdut.det 0 1
 vcopy_ref copy ref_top 0
-xcopy_ref1 ref_top ref_1 0 rhigh w=0.5u l=15.4u
-xcopy_ref2 ref_1 ref_2 0 rhigh w=0.5u l=15.4u
-xcopy_ref3 ref_2 ref_end 0 rhigh w=0.5u l=15.4u
+xcopy_ref1 ref_top ref_1 0 rhigh w=0.5u l=15.2u
+xcopy_ref2 ref_1 ref_2 0 rhigh w=0.5u l=15.2u
+xcopy_ref3 ref_2 ref_end 0 rhigh w=0.5u l=15.2u
 ecopy_ref ref_end 0 xdut.vc 0 1
 
 .control

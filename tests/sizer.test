@@ -15,7 +15,7 @@ set allCorners {tt ss_cold ss_hot ff_cold ff_hot}
 proc corner_figures {changes} {
     set figures {}
     foreach corner $::allCorners {
-        set values {responsivity_vpw 3000 headroom_mv 50 nep_pw 30 idd_ua 30 det_ua 20 gate_f 3e-13}
+        set values {responsivity_vpw 3000 headroom_mv 50 nep_pw 30 idd_ua 30 det_ua 20 gate_f 3e-13 carrier_loss_pct 1.0}
         if {[dict exists $changes $corner]} {
             set values [dict merge $values [dict get $changes $corner]]
         }
@@ -119,13 +119,15 @@ foreach {name changes expected} {
     current_under {ss_cold {idd_ua 47.4}} {}
     gate_over {ff_cold {gate_f 4.34e-13}} {{gate capacitance 0.43 pF at ff_cold}}
     gate_under {ff_cold {gate_f 4.33e-13}} {}
+    loss_over {ss_hot {carrier_loss_pct 1.51}} {{carrier loss 1.51 % at ss_hot}}
+    loss_under {ss_hot {carrier_loss_pct 1.49}} {}
     every_limit {
-        ss_cold {idd_ua 47.6} ss_hot {responsivity_vpw 1999} ff_cold {gate_f 4.34e-13}
+        ss_cold {idd_ua 47.6} ss_hot {responsivity_vpw 1999 carrier_loss_pct 1.51} ff_cold {gate_f 4.34e-13}
         ff_hot {headroom_mv -0.1 det_ua 82.9}
     } {
         {responsivity 1999 V/W at ss_hot} {headroom -0.1 mV at ff_hot}
         {detector and replica 165.8 uA at ff_hot, above 165.7 uA} {current 47.6 uA at ss_cold}
-        {gate capacitance 0.43 pF at ff_cold}
+        {carrier loss 1.51 % at ss_hot} {gate capacitance 0.43 pF at ff_cold}
     }
 } {
     test sizer-refusals-$name "refusals with $name" -body {
@@ -226,6 +228,7 @@ proc sizing_figures {} {
         dict set values sensitivity_dbm [expr {-35.25 - $index}]
         dict set values margins {pair_vds {0.19 0.1}}
         dict set values gate_f 3e-13
+        dict set values carrier_loss_pct 1.0
         dict set figures $corner $values
         incr index
     }

@@ -44,6 +44,12 @@ namespace eval wake::sizer {
     variable stretchMargin 0.05
     variable greatestGate [expr {1.3e-12 / 3}]
 
+    # The extracted cell at 9a427ee lost 2.0 % to 3.0 % more responsivity at 2.45 GHz than at
+    # 24.5 MHz where this loss read 1.5 % without the wiring, so the loss is held to half the
+    # short_form row's 3 %.
+    variable feedCapacitance 50e-15
+    variable greatestLoss 1.5
+
     # what the baseband will need at det
     variable offsetTail 3e-6
     variable firstStage {length 0.5 finger 5 gmid 20 vds 0.4}
@@ -388,6 +394,7 @@ proc wake::sizer::operate {point corner record curves} {
     variable biasWidth
     variable offsetTail
     variable firstStage
+    variable feedCapacitance
     set setting [dict get $corners $corner]
     set process [dict get $setting process]
     set temp [dict get $setting temp]
@@ -423,10 +430,11 @@ proc wake::sizer::operate {point corner record curves} {
     }
     set det [expr {$supply - 2 * $current * $load}]
 
-    # gate amplitude: source and termination against the gate capacitance
+    # gate amplitude: source and termination against the gate and its wiring
     set termination [dict get $record rppd]
     set gateCap [dict get $pair cgg]
-    set x [expr {2 * $pi * $carrier * $termination * $gateCap}]
+    set x [expr {2 * $pi * $carrier * $termination * ($gateCap + $feedCapacitance)}]
+    set carrierLoss [expr {100 * ($sourceResistance * $x / ($sourceResistance + $termination)) ** 2}]
     set amplitude [expr {sqrt(4 * $sourceResistance * $power)}]
     set share [expr {$termination / hypot($sourceResistance + $termination, $sourceResistance * $x)}]
     set rms [expr {$amplitude * $share / sqrt(2)}]
@@ -498,6 +506,7 @@ proc wake::sizer::operate {point corner record curves} {
         headroom_mv [expr {$headroom * 1e3}] \
         margins $margins \
         gate_f $gateCap \
+        carrier_loss_pct $carrierLoss \
         load_ohm $load \
         transfer_ohm $transfer \
         termination_ohm $termination]
@@ -547,6 +556,7 @@ proc wake::sizer::refusals {figures} {
     variable stretchCurrent
     variable stretchMargin
     variable greatestGate
+    variable greatestLoss
     set reasons {}
     lassign [worst_of $figures responsivity_vpw] corner value
     if {$value < $leastResponsivity} {
@@ -564,6 +574,12 @@ proc wake::sizer::refusals {figures} {
     lassign [worst_of $figures idd_ua] corner value
     if {$value > $stretchCurrent * (1 - $stretchMargin) * 1e6} {
         lappend reasons [format "current %.1f uA at %s" $value $corner]
+    }
+    dict for {corner values} $figures {
+        if {[dict get $values carrier_loss_pct] > $greatestLoss} {
+            lappend reasons [format "carrier loss %.2f %% at %s" [dict get $values carrier_loss_pct] $corner]
+            break
+        }
     }
     dict for {corner values} $figures {
         if {[dict get $values gate_f] > $greatestGate} {
@@ -867,7 +883,7 @@ proc wake::sizer::report {path result seconds} {
             [expr {$goalNep * 1e12}] [expr {$ceiling * 1e6}] [expr {$stretchMargin * 100}] [expr {$stretchCurrent * 1e6}]]
     }
     lappend lines "" "## Predicted figures" ""
-    set names {responsivity_vpw nep_pw nep_10k_pw nep_200k_pw sensitivity_dbm idd_ua det_ua reference_ua mirror_error_pct vg_mv vc_mv dp_mv det_v}
+    set names {responsivity_vpw nep_pw nep_10k_pw nep_200k_pw sensitivity_dbm idd_ua det_ua reference_ua mirror_error_pct vg_mv vc_mv dp_mv det_v carrier_loss_pct}
     lappend lines "| corner | [join $names { | }] |" "|[string repeat ---| [expr {[llength $names] + 1}]]"
     dict for {corner values} $figures {
         lappend lines "| $corner | [join [lmap name $names {format_value [dict get $values $name]}] { | }] |"
