@@ -9,7 +9,9 @@ vsp sp mid sin(0 {amp} {fc})
 vsn mid sn sin(0 {amp} {fc})
 rsn sn rfn 50
 iinj 0 xdut.det dc 0 ac 1u
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14
+* at abstol=1e-14 the carrier-off run of the extracted cell took 12 Newton iterations a step at
+* tt and ss_cold and ran past 30 minutes; 1e-12 gave the same responsivity to six digits
+.options reltol=1e-5 vntol=1e-9 abstol=1e-12
 .control
 set num_threads=1
 let pav = 100n

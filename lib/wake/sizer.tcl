@@ -44,8 +44,9 @@ namespace eval wake::sizer {
     variable stretchMargin 0.05
     variable greatestGate [expr {1.3e-12 / 3}]
 
-    # The extracted cell at 9a427ee lost 2.0 % to 3.0 % more responsivity at 2.45 GHz than at
-    # 24.5 MHz where this loss read 1.5 % without the wiring, so the loss is held to half the
+    # The cell sized at 9a427ee, extracted, lost 2.0 % to 3.0 % more responsivity at 2.45 GHz
+    # than at 24.5 MHz, where its gate capacitance alone accounts for 1.5 %. The 50 fF is the
+    # wiring that extraction found on each rf net, and the loss is held to half of the
     # short_form row's 3 %.
     variable feedCapacitance 50e-15
     variable greatestLoss 1.5

@@ -8,17 +8,17 @@ The cell `wakeup_fe` is described in `design/wakeup_fe.spice`. Its layout is gen
 
 | device | size | connection |
 |---|---|---|
-| M1, M2 | 100 µm / 0.5 µm each, two units of five 10 µm fingers | gates on `rfp` and `rfn`, drains joined at `dp` |
+| M1, M2 | 50 µm / 0.7 µm each, two units of five 5 µm fingers | gates on `rfp` and `rfn`, drains joined at `dp` |
 | M3, M4 | as M1 | gates on `vg`, drains joined at `rp` |
 | MB | as M1 | diode on `vg`, the bias reference |
-| MC1, MC3 | 80 µm / 2 µm each | cascodes from `dp` to `det` and from `rp` to `ref`, gates on `vc` |
-| MCB | 40 µm / 2 µm, four units | diode from `vc` to `vg`, stacked on MB |
-| R_L | two rhigh segments of 1 µm / 11 µm each | from `vdd` to `det` and to `ref` |
-| R_B | four rhigh segments of 0.5 µm / 12.5 µm | from `vdd` to `vc`, sets the reference current |
+| MC1, MC3 | 40 µm / 2 µm each, two units of four 5 µm fingers | cascodes from `dp` to `det` and from `rp` to `ref`, gates on `vc` |
+| MCB | 20 µm / 2 µm, four units of one 5 µm finger | diode from `vc` to `vg`, stacked on MB |
+| R_L | two rhigh segments of 1 µm / 18 µm each | from `vdd` to `det` and to `ref` |
+| R_B | three rhigh segments of 0.5 µm / 15.2 µm | from `vdd` to `vc`, sets the reference current |
 | R_T | rppd 4 µm / 0.5 µm (50 Ω) | from `rfp` and `rfn` to `vg` |
 | C_G | PMOS, 10 units of 10 µm / 10 µm | decouples `vg` |
 
-The pair and the replica each run at twice the current of the bias diode. The cascode diode carries the reference current at the cascodes' current density, so the pairs' drains sit at the bias diode's own drain voltage and the ratio holds even where `vg` is below 4 U_T (90 mV at ff_hot in the CI run at 29c609f). The bias current is set by R_B alone and does not depend on the loads. The dc bench measures the detector and reference currents with copies of R_L and R_B held at the cell's own node voltages, and the own spec row mirror_error holds the detector current within ±10 % of twice the reference current. The gate leakage of C_G into `vg` adds to the bias diode's current and is part of that error (Runs, section Cascoded detector at 29c609f).
+`design/wakeup_fe.spice` is written by the sizer (see Detector sizing), which chooses the pair's finger width, length and finger count, the design current and the loads, and derives the cascodes, the cascode diode and R_B from them. The pair and the replica each run at twice the current of the bias diode. The cascode diode carries the reference current at the cascodes' current density, so the pairs' drains sit at the bias diode's own drain voltage and the ratio holds at every corner. The bias current is set by R_B alone and does not depend on the loads. The dc bench measures the detector and reference currents with copies of R_L and R_B held at the cell's own node voltages, and the own spec row mirror_error holds the detector current within ±10 % of twice the reference current. The gate leakage of C_G into `vg` adds to the bias diode's current and is part of that error (Runs, section Cascoded detector at 29c609f).
 
 All devices of the detector, replica, bias diode and cascodes sit in one array of two point-mirrored rows inside a ptap guard ring, with one-finger dummies at the row ends. Each row is mirror-symmetric in unit size, so the gate stubs of the two rows never meet in the channel between them. The RF pins are TopMetal2 via stacks with via arrays at every level, strapped to the terminations as wide as the stacks, because single top vias put tens of ohms in front of the 50 Ω terminations. The cell is extracted with wire resistance (`parasitics = "rc"`).
 
@@ -26,8 +26,10 @@ All devices of the detector, replica, bias diode and cascodes sit in one array o
 
 | command | does |
 |---|---|
-| `make` | builds the gm/ID tables and every netlist and layout from source into `build/` |
+| `make` | builds the gm/ID tables, the sizing and the layout from source into `build/` |
 | `bin/wake tables` | sweeps the gm/ID tables alone (`make tables` calls it) |
+| `bin/wake size` | sizes the detector into `build/sizing/` (`make sizing` calls it) |
+| `make design` | copies a fresh sizing over `design/wakeup_fe.spice` and `design/sizing.csv` |
 | `make test` | runs the tests and prints `N passed, N failed` |
 | `make signoff` | runs `signoff run signoff/wakeup_fe.toml` on what `make` built |
 
@@ -60,6 +62,32 @@ The gm/ID tables are swept from the kit's `cornerMOSlv.lib` for `sg13_lv_nmos` a
 
 Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fingers narrower than 0.2 µm at lengths under 0.18 µm read up to 16 % high in drain current, because the narrow-width effect between the two narrowest grid fingers is not log-linear. The model gives a multi-finger device less overlap capacitance than the sum of its fingers, so the gate capacitance of a device with several fingers reads high, by 15 % to 17 % for the ten-finger detector device in the CI run at c8cb63b (Runs, section gm/ID tables at c8cb63b). Near the peak of gm/ID the gate voltage is ill-conditioned, and a few millivolts of error there move the current by 10 % or more.
 
+### Detector sizing
+
+`bin/wake size` sizes the detector from the gm/ID tables and the link equations, and writes the netlist `build/sizing/wakeup_fe.spice`, the predicted figures per corner `build/sizing/sizing.csv` and a report `build/sizing/report.md`. The netlist and the predictions are committed as `design/wakeup_fe.spice` and `design/sizing.csv`, each with its generator in the first line, and signoff's rebuilt check holds them equal to a fresh build. The layout is generated from the committed netlist. A sizing takes about 85 s on 8 cores, one process for each finger width and length.
+
+The candidates span finger widths of 5 µm and 10 µm, lengths of 0.5 µm to 2.8 µm, 2 to 10 fingers in each of the two units of a device, 3 µA to 14 µA per device at tt, and loads of two rhigh segments 1 µm wide and 4 µm to 24 µm long. Every device of the array shares one finger width, and the cascodes and the cascode diode keep the proportions that the layout needs. The bias resistor is the chain of two to six rhigh segments, 0.5 µm wide and 0.1 µm apart in length, nearest the design current at tt.
+
+Each candidate is evaluated at the five corners of the specification. One short ngspice run per corner gives what the tables lack: the rhigh segment resistance as a linear fit in length, the rppd termination, and the threshold shift and g_mb/g_m of the cascodes against source-bulk voltage. The bias branch is solved for `vg` and `vc` from diode curves of the tables, and the pair's drain from the cascode's own table at its drain voltage. Then:
+
+- the gate amplitude is that of the 50 Ω source halves against the termination, the gate capacitance and 50 fF of wiring on each RF net;
+- the responsivity is the square law of `lib/wake/link.tcl` with the transimpedance from `dp` to `det`, R_L·g_in/(g_in + 2 g_ds), where g_in is the cascode's source conductance;
+- the output noise is that of the four pair devices (flicker fitted as A/f + B to the tables' 10 kHz and 100 kHz points), the cascodes' noise divided into `det`, and the two loads' thermal noise, and `nep_pw` is its power average over 10 kHz to 200 kHz divided by the responsivity;
+- the headroom is the least of the pair's drain voltage, the gate voltages of both diodes, the cascode's drain voltage against its saturation voltage, and the voltage that a first stage on `det` needs (an NMOS at gm/ID of 20 with 4 U_T for its tail). The cascode and the first stage are taken with the whole offset-loop tail (3 µA at tt, scaled with the bias current) on one load.
+
+| limit | held at |
+|---|---|
+| responsivity | at least 2 kV/W at every corner |
+| headroom | at least 4 U_T on every drain and diode, at every corner |
+| detector and replica current | at most 200 µA less the rest of the architecture's budget at ff_hot (165.7 µA) |
+| whole-cell current | at most 47.5 µA at every corner, 5 % under the stretch row current_low |
+| gate capacitance | at most 0.43 pF for each device, a third of the 50 Ω reactance at 2.45 GHz |
+| carrier loss | at most 1.5 % from 24.5 MHz to 2.45 GHz, half of the own row short_form |
+
+Among the candidates within every limit, the sizer takes the least current that reaches the stretch NEP of 17.8 pW/√Hz at every corner, and where none does, the least worst-corner NEP within 100 µA of detector and replica current at ff_hot. The whole-cell limit is the project's own addition: current_low is met today, and a met row must not be given up, while no candidate reaches the stretch NEP within 100 µA. The report lists the chosen point's figures and headroom per corner and the least worst-corner NEP for each 10 µA of current.
+
+The prediction is compared with signoff's rx bench by the spec row responsivity_model, and with ngspice on the schematic by `tests/detector.test`. Three parts of the model are known to be coarse. The tables interpolate linearly in drain voltage, which reads g_ds high where the pair's drain lies between the 0.1 V and 0.2 V grid points (ff_hot). The gate leakage of the decoupling capacitor into `vg` is left out, which leaves the predicted mirror error about 2 points low at ff_hot. The carrier loss found after extraction was about twice the modelled one, which the carrier-loss limit allows for.
+
 ### Link equations
 
 `lib/wake/link.tcl` holds the relations of the link budget and the offset loop. The square law takes g_m2nd as half the second derivative of the drain current in the gate voltage and the gate amplitude as an rms value, so each device adds g_m2nd·V_rms² to the DC drain current and the output is the load impedance times the sum over the devices. The sensitivity is P_sen = NEP + 10 log √BW + SNR_min, with the NEP converted from W/√Hz to dBm/√Hz, as in the D-band transceiver paper, Section III. The path loss is the Friis free-space loss, and the transmit power that a link needs is the sensitivity plus the path loss less both antenna gains. The offset loop's corner is 1/(2πRC) for a plain RC, and for the switched-capacitor loop k·f_clk/(2π·32) with k = A·G_OF·C_s/C_int, beside the exact -3 dB point of the sampled high-pass, which is 11 % lower at k = 0.28. A distance, bandwidth, resistance, capacitance or power that is not a positive number is an error.
@@ -75,6 +103,7 @@ The decks in `benches/` are run by signoff on the extracted cell at every corner
 | `dc` | `idd_ua`, `det_ua`, `reference_ua`, `mirror_error_pct`, `vg_mv`, `vc_mv`, `det_v` | operating point, with copies of the `det` load and the bias resistor held at the cell's node voltages |
 | `rx` | `responsivity_vpw`, `responsivity_off_vpw`, `pin_nw`, `responsivity_short_vpw`, `short_error_pct` | 500 ns carrier burst at 2.45 GHz and at 24.5 MHz, and once without a carrier |
 | `rx`, through `benches/post.tcl` | `noise_uv`, `nep_pw`, `nep_10k_pw`, `nep_200k_pw`, `sensitivity_dbm` | ac and noise from 10 kHz to 200 kHz |
+| `rx`, through `benches/post.tcl` | `responsivity_error_pct` | the responsivity against the prediction in `design/sizing.csv` for `SIGNOFF_CORNER` |
 
 Responsivity is the rise of v(`ref`) − v(`det`) over a burst of -40 dBm available power, divided by that power. For the noise figures the deck injects an AC test current into `det`, which gives the gain A(f) from `det` to the output, and runs `.noise` on the output. Until the baseband chain exists the output is v(`det`) − v(`ref`). The post script reads both spectra and the responsivity from the run folder and computes NEP(f) = √S_out(f) / (|A(f)|·R_v). `nep_pw` is its power average over 10 kHz to 200 kHz, and `sensitivity_dbm` follows from it with a 200 kHz bandwidth and an SNR_min of 11 dB. The script fails on a missing file, a line that does not parse, spectra on different frequencies, data that do not cover the band, and a responsivity that is not positive.
 
