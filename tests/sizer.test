@@ -148,6 +148,29 @@ test sizer-refusals-no-ff_hot {figures without ff_hot fail} -body {
 } -returnCodes error -match glob -result {*ff_hot*}
 
 # choice by twice det_ua at ff_hot and the worst NEP
+proc front_names {candidates} {
+    lmap entry [wake::sizer::front $candidates] {
+        list [lindex $entry 0] [dict get [lindex $entry 3] point name]
+    }
+}
+
+test sizer-front-least-in-bin {least worst NEP within a 10 uA bin of detector and replica current, in both orders} -body {
+    set low [candidate low 22 {40 50 45 40 41}]
+    set high [candidate high 24 {40 40 45 40 52}]
+    list [front_names [list $low $high]] [front_names [list $high $low]]
+} -result {{{50 low}} {{50 low}}}
+
+test sizer-front-dominated {a bin of more current with no lower NEP is left off} -body {
+    front_names [list [candidate first 15 40] [candidate second 25 40] [candidate third 35 39]]
+} -result {{30 first} {70 third}}
+
+test sizer-front-limits {current refusals stay on the front, others leave it} -body {
+    front_names [list [candidate current 15 40 {{current 48.0 uA at ff_hot}}] \
+        [candidate budget 25 30 {{detector and replica 170.0 uA at ff_hot, above 165.7 uA}}] \
+        [candidate headroom 35 20 {{headroom -1.0 mV at ff_hot}}] \
+        [candidate loss 45 10 {{carrier loss 1.60 % at tt}}]]
+} -result {{30 current} {50 budget}}
+
 test sizer-choose-least-current {least current among those reaching the goal, in both orders} -body {
     set less [candidate less 30 17]
     set more [candidate more 40 15]

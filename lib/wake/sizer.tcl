@@ -617,17 +617,17 @@ proc wake::sizer::choose {candidates} {
     error "no candidate holds every limit"
 }
 
-# least worst-corner NEP for each step of detector and replica current at ff_hot
+# least worst-corner NEP for each step of detector and replica current at ff_hot, among the
+# candidates that hold every limit but those on current
 proc wake::sizer::front {candidates {step 10}} {
-    variable leastResponsivity
     set best {}
     foreach candidate $candidates {
         if {[dict get $candidate figures] eq ""} continue
         set figures [dict get $candidate figures]
-        if {[lindex [worst_of $figures responsivity_vpw] 1] < $leastResponsivity} continue
-        if {[lindex [worst_of $figures headroom_mv] 1] < 0} continue
+        set others [lsearch -all -inline -not -regexp [dict get $candidate refusals] {^(current|detector and replica) }]
+        if {[llength $others] > 0} continue
         set spent [expr {[dict get $figures ff_hot det_ua] * 2}]
-        set bin [expr {int(ceil($spent / $step)) * $step}]
+        set bin [expr {int(ceil($spent / double($step))) * $step}]
         set nep [lindex [worst_of $figures nep_pw] 1]
         if {![dict exists $best $bin] || $nep < [lindex [dict get $best $bin] 0]} {
             dict set best $bin [list $nep $spent $candidate]
@@ -904,7 +904,7 @@ proc wake::sizer::report {path result seconds} {
     }
 
     lappend lines "" "## NEP against current" "" \
-        [format "The least worst-corner NEP for each 10 uA of detector and replica current at ff_hot, among candidates with at least %.0f V/W and positive headroom at every corner." $leastResponsivity] ""
+        "The least worst-corner NEP for each 10 uA of detector and replica current at ff_hot, among the candidates that hold every limit but those on current." ""
     lappend lines "| up to (uA) | detector and replica at ff_hot (uA) | worst NEP (pW/rtHz) | candidate |" "|---|---|---|---|"
     foreach entry [dict get $result front] {
         lassign $entry bin spent nep candidate
