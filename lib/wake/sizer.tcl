@@ -248,6 +248,21 @@ proc wake::sizer::diode_curve {corner finger length} {
     return [list $gates $densities [lmap density $densities {expr {log($density)}}]]
 }
 
+# index of the last point of a rising grid at or below x, one short of the end
+proc wake::sizer::below {grid x} {
+    set lower 0
+    set upper [expr {[llength $grid] - 1}]
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[lindex $grid $middle] <= $x} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return $lower
+}
+
 # gate voltage of a diode at a current density, geometric between curve points
 proc wake::sizer::diode_gate {curve density} {
     lassign $curve gates densities
@@ -255,16 +270,8 @@ proc wake::sizer::diode_gate {curve density} {
         error [format "current density %.3g A/um lies outside the diode curve, %.3g to %.3g A/um" \
             $density [lindex $densities 0] [lindex $densities end]]
     }
-    set lower 0
-    set upper [expr {[llength $densities] - 1}]
-    while {$upper - $lower > 1} {
-        set middle [expr {($lower + $upper) / 2}]
-        if {[lindex $densities $middle] <= $density} {
-            set lower $middle
-        } else {
-            set upper $middle
-        }
-    }
+    set lower [below $densities $density]
+    set upper [expr {$lower + 1}]
     set d1 [lindex $densities $lower]
     set d2 [lindex $densities $upper]
     if {$d2 <= $d1} {
@@ -276,23 +283,14 @@ proc wake::sizer::diode_gate {curve density} {
 
 proc wake::sizer::density_at {curve gate} {
     lassign $curve gates densities logs
-    set count [llength $gates]
     if {$gate <= [lindex $gates 0]} {
         return [lindex $densities 0]
     }
     if {$gate >= [lindex $gates end]} {
         return [lindex $densities end]
     }
-    set lower 0
-    set upper [expr {$count - 1}]
-    while {$upper - $lower > 1} {
-        set middle [expr {($lower + $upper) / 2}]
-        if {[lindex $gates $middle] <= $gate} {
-            set lower $middle
-        } else {
-            set upper $middle
-        }
-    }
+    set lower [below $gates $gate]
+    set upper [expr {$lower + 1}]
     set g1 [lindex $gates $lower]
     set l1 [lindex $logs $lower]
     set fraction [expr {($gate - $g1) / ([lindex $gates $upper] - $g1)}]
@@ -313,42 +311,35 @@ proc wake::sizer::geometry {point} {
 
 # bias branch: resistor into the cascode diode stacked on the bias diode
 proc wake::sizer::bias_point {point record curves resistance} {
-    variable supply
-    variable cascodeLength
-    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
-    set finger [dict get $point finger]
-    set pairCurve [dict get $curves pair]
-    set cascodeCurve [dict get $curves cascode]
-    lassign $pairCurve gates
+    lassign [dict get $curves pair] gates
     set lower [lindex $gates 0]
     set upper [lindex $gates end]
-    set excess {{gate} {
-        upvar 1 pairCurve pairCurve cascodeCurve cascodeCurve pairWidth pairWidth diodeWidth diodeWidth
-        upvar 1 record record finger finger cascodeLength cascodeLength resistance resistance supply supply
-        set current [expr {[wake::sizer::density_at $pairCurve $gate] * $pairWidth}]
-        lassign $cascodeCurve - densities
-        set density [expr {$current / $diodeWidth}]
-        if {$density > [lindex $densities end]} {
-            return [list 1.0 $current $supply]
-        }
-        set stacked [wake::sizer::diode_gate $cascodeCurve $density]
-        set top [expr {$gate + $stacked + [wake::sizer::body_shift $record $cascodeLength $finger $gate]}]
-        return [list [expr {$current * $resistance - ($supply - $top)}] $current $top]
-    }}
     for {set k 0} {$k < 32} {incr k} {
         set middle [expr {($lower + $upper) / 2}]
-        if {[lindex [apply $excess $middle] 0] > 0} {
+        if {[bias_excess $point $record $curves $resistance $middle] > 0} {
             set upper $middle
         } else {
             set lower $middle
         }
     }
     set gate [expr {($lower + $upper) / 2}]
-    lassign [apply $excess $gate] miss current top
+    set miss [bias_excess $point $record $curves $resistance $gate]
     if {abs($miss) > 1e-4} {
         error "bias branch does not settle: [format %.3g $miss] V left at vg [format %.4f $gate] V"
     }
-    return [dict create vg $gate reference $current vc $top]
+    return [bias_point_at $point $record $curves $gate]
+}
+
+# drop across the bias resistor less the drop left for it, rising with vg
+proc wake::sizer::bias_excess {point record curves resistance gate} {
+    variable supply
+    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
+    set current [expr {[density_at [dict get $curves pair] $gate] * $pairWidth}]
+    if {$current / $diodeWidth > [lindex [dict get $curves cascode] 1 end]} {
+        return 1.0
+    }
+    set branch [bias_point_at $point $record $curves $gate]
+    return [expr {$current * $resistance - ($supply - [dict get $branch vc])}]
 }
 
 # bias resistor segments nearest a resistance at tt
@@ -396,6 +387,7 @@ proc wake::sizer::operate {point corner record curves} {
     variable offsetTail
     variable firstStage
     variable feedCapacitance
+    variable stages
     set setting [dict get $corners $corner]
     set process [dict get $setting process]
     set temp [dict get $setting temp]
@@ -467,7 +459,6 @@ proc wake::sizer::operate {point corner record curves} {
     set tail [expr {$offsetTail * $reference / [dict get $curves reference]}]
     set lowest [expr {$det - $tail * $load}]
     set unit [expr {4 * $thermal}]
-    variable stages
     if {![info exists stages($corner)]} {
         set stages($corner) [wake::gmid::lookup $device $process $temp -length [dict get $firstStage length] \
             -width [dict get $firstStage finger] -vds [dict get $firstStage vds] -gmid [dict get $firstStage gmid]]

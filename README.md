@@ -64,7 +64,7 @@ Two limits of the tables are known, and `tests/misses.txt` lists their cases. Fi
 
 ### Detector sizing
 
-`bin/wake size` sizes the detector from the gm/ID tables and the link equations, and writes the netlist `build/sizing/wakeup_fe.spice`, the predicted figures per corner `build/sizing/sizing.csv` and a report `build/sizing/report.md`. The netlist and the predictions are committed as `design/wakeup_fe.spice` and `design/sizing.csv`, each with its generator in the first line, and signoff's rebuilt check holds them equal to a fresh build. The layout is generated from the committed netlist. A sizing takes about 85 s on 8 cores, one process for each finger width and length.
+`bin/wake size` sizes the detector from the gm/ID tables and the link equations, and writes the netlist `build/sizing/wakeup_fe.spice`, the predicted figures per corner `build/sizing/sizing.csv` and a report `build/sizing/report.md`. The netlist and the predictions are committed as `design/wakeup_fe.spice` and `design/sizing.csv`, each with its generator in the first line, and signoff's rebuilt check holds them equal to a fresh build. The layout is generated from the committed netlist. The dc bench's copies of R_L and R_B repeat their sizes, and `tests/dc.test` fails when they drift from the netlist, so a new sizing that changes them needs the bench edited too. A sizing runs one process for each finger width and length, and took 101 s on 8 cores in the CI run at 2cb8dbe.
 
 The candidates span finger widths of 5 µm and 10 µm, lengths of 0.5 µm to 2.8 µm, 2 to 10 fingers in each of the two units of a device, 3 µA to 14 µA per device at tt, and loads of two rhigh segments 1 µm wide and 4 µm to 24 µm long. Every device of the array shares one finger width, and the cascodes and the cascode diode keep the proportions that the layout needs. The bias resistor is the chain of two to six rhigh segments, 0.5 µm wide and 0.1 µm apart in length, nearest the design current at tt.
 
@@ -80,13 +80,13 @@ Each candidate is evaluated at the five corners of the specification. One short 
 | responsivity | at least 2 kV/W at every corner |
 | headroom | at least 4 U_T on every drain and diode, at every corner |
 | detector and replica current | at most 200 µA less the rest of the architecture's budget at ff_hot (165.7 µA) |
-| whole-cell current | at most 47.5 µA at every corner, 5 % under the stretch row current_low |
+| whole-cell current | at most 47.5 µA at every corner, 5 % under the specification's stretch limit of 50 µA (row current_low) |
 | gate capacitance | at most 0.43 pF for each device, a third of the 50 Ω reactance at 2.45 GHz |
 | carrier loss | at most 1.5 % from 24.5 MHz to 2.45 GHz, half of the own row short_form |
 
 Among the candidates within every limit, the sizer takes the least current that reaches the stretch NEP of 17.8 pW/√Hz at every corner, and where none does, the least worst-corner NEP within 100 µA of detector and replica current at ff_hot. The whole-cell limit is the project's own addition: current_low is met today, and a met row must not be given up, while no candidate reaches the stretch NEP within 100 µA. The report lists the chosen point's figures and headroom per corner and the least worst-corner NEP for each 10 µA of current.
 
-The prediction is compared with signoff's rx bench by the spec row responsivity_model, and with ngspice on the schematic by `tests/detector.test`. Three parts of the model are known to be coarse. The tables interpolate linearly in drain voltage, which reads g_ds high where the pair's drain lies between the 0.1 V and 0.2 V grid points (ff_hot). The gate leakage of the decoupling capacitor into `vg` is left out, which leaves the predicted mirror error about 2 points low at ff_hot. The carrier loss found after extraction was about twice the modelled one, which the carrier-loss limit allows for.
+The prediction is compared with signoff's rx bench by the spec row responsivity_model, and with ngspice on the schematic by `tests/detector.test`. Three parts of the model are known to be coarse. The tables interpolate linearly in drain voltage, which reads g_ds high where the pair's drain lies between the 0.1 V and 0.2 V grid points (ff_hot). The gate leakage of the decoupling capacitor into `vg` is left out, which leaves the predicted mirror error about 2 points low at ff_hot. The carrier loss found after extraction was about twice the modelled one, which the carrier-loss limit allows for (Runs, section Sized detector at 2cb8dbe).
 
 ### Link equations
 

@@ -142,3 +142,53 @@ The first layout lost 15 % to 16 % with wire resistance. Its RF pins were TopMet
 | `make` | 0 s | 0 min |
 | `signoff run` (drc 16 s, spec 719 s) | 721 s | 56.8 min |
 | whole | 15.7 min | 69.2 min |
+
+## Sized detector at 2cb8dbe
+
+The detector sizer chose the pair, replica and bias diode at two units of 25 µm / 0.7 µm (five 5 µm fingers each), 5 µA per device at tt, loads of two rhigh segments of 1 µm / 18 µm and a bias resistor of three segments of 0.5 µm / 15.2 µm. The cell measures 5637 µm² and is clean in DRC and LVS. The hand-sized detector before it held its bias diode at 90 mV at ff_hot in the CI run at 29c609f, below the 4 U_T (123 mV) that the sizer requires, and the sized one holds 127 mV there.
+
+Predicted figures are those of `design/sizing.csv`. Simulated ones come from `.ci/run` on a clean clone at 2cb8dbe with an empty HOME, on a machine with 8 cores, on the cell extracted with wire resistance. The verdict was SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passed.
+
+| corner | responsivity, predicted (V/W) | simulated (V/W) | `responsivity_error_pct` | NEP, predicted (pW/√Hz) | simulated (pW/√Hz) | supply current, predicted (µA) | simulated (µA) | v(`det`), predicted (V) | simulated (V) | mirror error, predicted | simulated |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4860 | 4823 | -0.76 % | 37.4 | 38.0 | 25.18 | 25.28 | 0.660 | 0.657 | +0.78 % | +1.56 % |
+| ss_cold | 7778 | 7606 | -2.21 % | 23.5 | 24.0 | 13.68 | 13.68 | 0.774 | 0.774 | +0.55 % | +0.82 % |
+| ss_hot | 3748 | 3724 | -0.63 % | 49.9 | 50.5 | 23.53 | 23.52 | 0.649 | 0.649 | +0.98 % | +1.27 % |
+| ff_cold | 6972 | 6922 | -0.72 % | 25.0 | 25.5 | 27.83 | 28.08 | 0.678 | 0.673 | +0.65 % | +1.88 % |
+| ff_hot | 2940 | 3082 | +4.84 % | 56.5 | 56.3 | 44.86 | 45.57 | 0.568 | 0.557 | +1.11 % | +3.07 % |
+
+The responsivity_model row holds at every corner. The largest error is at ff_hot, where the pair's drain lies at 133 mV, between the tables' 0.1 V and 0.2 V drain-voltage points, and the linear interpolation reads the pair's g_ds high. The predicted mirror error leaves out the decoupling capacitor's gate leakage into `vg`. The short_form row gave 0.13 % to 0.42 %, and sensitivity -35.0 dBm (ff_hot) to -38.7 dBm (ss_cold), so the stretch row stays missed.
+
+The sizer's front of worst-corner NEP against detector and replica current at ff_hot, among the candidates that hold every limit but those on current:
+
+| up to (µA) | current (µA) | worst NEP (pW/√Hz) | candidate, each unit |
+|---|---|---|---|
+| 30 | 28.5 | 59.8 | 25 µm / 1.4 µm, 4 µA at tt, loads 2 × 22 µm |
+| 40 | 39.0 | 52.3 | 30 µm / 1 µm, 5.5 µA, loads 2 × 18 µm |
+| 50 | 43.0 | 51.7 | 30 µm / 0.7 µm, 6 µA, loads 2 × 16 µm |
+| 60 | 53.3 | 45.0 | 40 µm / 0.7 µm, 7.5 µA, loads 2 × 14 µm |
+| 70 | 64.7 | 41.0 | 50 µm / 0.5 µm, 9 µA, loads 2 × 10 µm |
+| 80 | 71.2 | 41.0 | 50 µm / 0.5 µm, 10 µA, loads 2 × 10 µm |
+
+The chosen point draws 36.0 µA in detector and replica at ff_hot, because every point of the 40 µA bin takes the whole cell over 47.5 µA.
+
+### Carrier loss
+
+The first sizing, at 9a427ee, chose two units of 30 µm / 1.4 µm at 5 µA. In `signoff sim` of the rx bench on that cell, extracted with wire resistance, the responsivity at 2.45 GHz lay 2.0 % to 3.0 % below the one at 24.5 MHz, and the own row short_form failed at ff_hot (3.01 %). On the schematic the same point gave -0.06 %. Standalone decks of the rx bench's first transient, on the schematic at ff_hot, gave 2616, 2630, 2742 and 2882 V/W with steps of 10, 5, 2 and 1 ps at reltol 1e-5, and 2611 and 2615 V/W with steps of 5 and 2 ps at reltol 1e-6. The rise at the small steps is numerical, and the bench's 5 ps step lies within 0.6 % of the converged figure. On the extracted cell the same deck gave 2577 V/W at reltol 1e-5 and 2566 V/W at 1e-6 against 2655 V/W at 24.5 MHz, so the loss after extraction is real. An ac deck on the extracted cell lost 2.7 % of the gate's power from 24.5 MHz to 2.45 GHz, and its `rfp` and `rfn` nets held 48 fF and 54 fF of wiring. The sizer now adds 50 fF of wiring to the gate capacitance and holds the modelled loss under 1.5 %, and the resized cell gives 0.13 % to 0.42 %.
+
+### Solver tolerance of the rx bench
+
+With `abstol=1e-14` the carrier-off transient of the resized, extracted cell (f1d30a8) ran past signoff's 30 minutes at tt and ss_cold in `signoff sim`. A standalone deck of its first 10 ns at tt took 15972 Newton iterations for 1283 timepoints, against 2016 for 1009 at `abstol=1e-12`. Standalone decks of the carrier-on transient gave 4822.54 V/W at both tolerances on the extracted cell at tt, and 3080.19 V/W at both on the schematic at ff_hot, so the bench now runs at 1e-12.
+
+### Faults and CI time
+
+Both planted faults of this part were caught in the same run. `load_halved` failed the responsivity_model row at every corner, by -45.5 % to -50.2 %. Its own test in `make test` expected 2444 V/W at tt from the halved load, 0.503 times the full one, and the schematic gave 2478 V/W. `best_corner` made `tclsh tests/all.tcl -file sizer.test` fail, first on `sizer-worst-of-responsivity_vpw`.
+
+| step | wall | CPU |
+|---|---|---|
+| `make test` (tables 89 s, sizing 101 s, 295 tests) | 409 s | 21.2 min |
+| `make` | 0 s | 0 min |
+| `signoff run` (spec 594 s, faults 1309 s) | 1905 s | 103.1 min |
+| whole | 38.6 min | 124.3 min |
+
+A second sizing ran on the same machine during `make test`, so that step's times are high. The faults take longer than the spec, because `load_halved` rebuilds the layout, extracts it and runs the rx bench again at all five corners, and its ff_hot run alone took about 12 minutes.
