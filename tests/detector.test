@@ -10,10 +10,6 @@ file mkdir $work
 
 source [file join $root tests cases benches.tcl]
 
-proc close_to {value expected limit} {
-    return [expr {abs($value - $expected) <= $limit * abs($expected)}]
-}
-
 # width and length in um of an rhigh segment
 proc segment {root name} {
     set parameters [lrange [design_device $root $name] 1 end]
@@ -37,19 +33,6 @@ proc carrier_on_control {control} {
         error "the rx control block does not keep exactly one transient"
     }
     return $kept
-}
-
-# post script figures at tt
-proc post {folder} {
-    set output [exec env SIGNOFF_CORNER=tt tclsh [file join $::root benches post.tcl] $folder 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line - name value]} {
-            error "post printed an unexpected line: $line"
-        }
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 set predicted [wake::sizer::read_csv [file join $root design sizing.csv]]
@@ -108,7 +91,7 @@ if {[catch {
         set failed [catch {
             set values [wake::ngspice::check $folder $code $output]
             if {[string match rx_* $name]} {
-                set values [dict merge $values [post $folder]]
+                set values [dict merge $values [post_figures $::root $folder tt [file join $::root design sizing.csv]]]
             }
             set values
         } result]

@@ -16,10 +16,6 @@ proc rounded {value decimals} {
     return [expr {round($value * $scale) / $scale}]
 }
 
-proc close_to {value expected limit} {
-    return [expr {abs($value - $expected) <= $limit * abs($expected)}]
-}
-
 # the papers' printed figures
 proc read_papers {file} {
     set cases {}
@@ -233,28 +229,7 @@ proc post {folder args} {
         }
         dict set settings $option $value
     }
-    set script [file join $::root benches post.tcl]
-    set corner [dict get $settings -corner]
-    if {$corner eq ""} {
-        set environment [list env -u SIGNOFF_CORNER]
-    } else {
-        set environment [list env SIGNOFF_CORNER=$corner]
-    }
-    if {[catch {exec {*}$environment tclsh $script $folder [dict get $settings -sizing] 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            return -code error "post script did not run: $output"
-        }
-        return -code error [string trim [regsub {child process exited abnormally$} $output ""]]
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
-            dict set figures $name $value
-        } else {
-            return -code error "post printed an unexpected line: $line"
-        }
-    }
-    return $figures
+    return [post_figures $::root $folder [dict get $settings -corner] [dict get $settings -sizing]]
 }
 
 proc synthetic {name args} {

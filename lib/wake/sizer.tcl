@@ -157,7 +157,6 @@ proc wake::sizer::corner_data {folder} {
     foreach corner [dict keys $corners] where $folders {
         lassign [dict get $results $where] code output
         set values [wake::ngspice::check $where $code $output]
-        set need {rppd}
         set record {}
         set index 0
         foreach width [lsort -unique -real [list $biasWidth $loadWidth]] {

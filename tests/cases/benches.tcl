@@ -66,3 +66,32 @@ proc metered_deck {root header} {
     }
     return [list $netlist $control]
 }
+
+proc close_to {value expected limit} {
+    return [expr {abs($value - $expected) <= $limit * abs($expected)}]
+}
+
+# figures printed by the rx post script for a run folder, a corner (empty: unset) and a sizing file
+proc post_figures {root folder corner sizing} {
+    set script [file join $root benches post.tcl]
+    if {$corner eq ""} {
+        set environment [list env -u SIGNOFF_CORNER]
+    } else {
+        set environment [list env SIGNOFF_CORNER=$corner]
+    }
+    if {[catch {exec {*}$environment tclsh $script $folder $sizing 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            return -code error "post script did not run: $output"
+        }
+        return -code error [string trim [regsub {child process exited abnormally$} $output ""]]
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            dict set figures $name $value
+        } else {
+            return -code error "post printed an unexpected line: $line"
+        }
+    }
+    return $figures
+}
