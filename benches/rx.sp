@@ -11,6 +11,7 @@ rsn sn rfn 50
 iinj 0 xdut.det dc 0 ac 1u
 * at abstol=1e-14 the carrier-off run of the extracted cell took 12 Newton iterations a step at
 * tt and ss_cold and ran past 30 minutes; 1e-12 gave the same responsivity to six digits
+* (runs record, section Sized detector at 2cb8dbe)
 .options reltol=1e-5 vntol=1e-9 abstol=1e-12
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
      - Four 100 µm / 0.5 µm detector and replica devices. The rx bench drives the available power from two 50 Ω halves and prints the power delivered into the terminations (``pin_nw``).
-     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.1 % and 0.2 % in the CI run at c8cb63b, Runs, section gm/ID tables at c8cb63b). The square law of ``lib/wake/link.tcl``, with g_m2nd from a second difference at the detector's own operating point, predicted 3051 V/W against 3052 V/W from the rx bench on the schematic at tt in the test ``link-square-law-rx-tt`` (Runs, section NEP and sensitivity at 3eb6a15). The detector sizer predicts the responsivity per corner from the same square law, with the transimpedance from the pair's drains to ``det``. ``tests/detector.test`` holds its prediction at tt within 10 % of the rx bench on the schematic (+0.4 % at f1d30a8), and the spec row responsivity_model holds the extracted cell within ±25 % of it at every corner (-2.2 % at ss_cold to +4.8 % at ff_hot in the CI run at 2cb8dbe, Runs, section Sized detector at 2cb8dbe).
+     - rx bench and the input_power row at all five corners after extraction. The CI run at a2f5abc gave 2225 V/W at ff_hot to 4870 V/W at ss_cold, with 99.3 nW to 99.5 nW delivered (Runs, section CI run at a2f5abc). The tables' g_m2nd is held within 10 % of a second difference of a fine ngspice sweep by the tests ``gmid-gm2-nmos`` and ``gmid-gm2-pmos`` (0.1 % and 0.2 % in the CI run at c8cb63b, Runs, section gm/ID tables at c8cb63b). The square law of ``lib/wake/link.tcl``, with g_m2nd from a second difference at the detector's own operating point, predicted 3051 V/W against 3052 V/W from the rx bench on the schematic at tt in the test ``link-square-law-rx-tt`` (Runs, section NEP and sensitivity at 3eb6a15). The detector sizer predicts the responsivity per corner from the same square law, with the transimpedance from the pair's drains to ``det``. ``tests/detector.test`` holds its prediction at tt within 10 % of the rx bench on the schematic (+0.4 % in the CI run at 2cb8dbe), and the spec row responsivity_model holds the extracted cell within ±25 % of it at every corner (-2.2 % at ss_cold to +4.8 % at ff_hot in the CI run at 2cb8dbe, Runs, section Sized detector at 2cb8dbe).
    * - R3
      - Responsivity taken from v(``det``) − v(``ref``) falls under a carrier and reads negative.
      - breaks responsivity and responsivity_model
@@ -61,7 +61,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows
      - Flicker is part of the NEP budget, and the sizer reports NEP against current. Both stretch rows stay printed with their best figures.
-     - The rx bench prints ``nep_pw`` and ``sensitivity_dbm`` at all five corners. With the hand-sized detector the CI run at 3eb6a15 gave 17.4 pW/√Hz (ff_cold) to 36.0 pW/√Hz (ss_hot), so the nep row is met, and the stretch sensitivity was met only at ff_cold (Runs, section NEP and sensitivity at 3eb6a15). The detector sizer reports the least worst-corner NEP for each 10 µA of detector and replica current at ff_hot (``build/sizing/report.md``). At 2cb8dbe that front, among the candidates that hold every limit but those on current, ran from 59.8 pW/√Hz at 28.5 µA to 41.0 pW/√Hz at 71.2 µA, and no candidate reached 17.8 pW/√Hz. The sizer therefore keeps the stretch current row met and takes the least worst-corner NEP under it, 56.5 pW/√Hz predicted at ff_hot. ``tests/detector.test`` holds the predicted NEP at tt within 25 % of the rx bench on the schematic (-1.2 % at f1d30a8). ``todo:stretch-sensitivity``.
+     - The rx bench prints ``nep_pw`` and ``sensitivity_dbm`` at all five corners. With the hand-sized detector the CI run at 3eb6a15 gave 17.4 pW/√Hz (ff_cold) to 36.0 pW/√Hz (ss_hot), so the nep row is met, and the stretch sensitivity was met only at ff_cold (Runs, section NEP and sensitivity at 3eb6a15). The detector sizer reports the least worst-corner NEP for each 10 µA of detector and replica current at ff_hot (``build/sizing/report.md``). At 2cb8dbe that front, among the candidates that hold every limit but those on current, ran from 59.8 pW/√Hz at 28.5 µA to 41.0 pW/√Hz at 71.2 µA, and no candidate reached 17.8 pW/√Hz. The sizer therefore keeps the stretch current row met and takes the least worst-corner NEP under it, 56.5 pW/√Hz predicted at ff_hot. ``tests/detector.test`` holds the predicted NEP at tt within 25 % of the rx bench on the schematic (-1.2 % in the CI run at 2cb8dbe). ``todo:stretch-sensitivity``.
    * - R11
      - With the loop opened the floating A_OF gate converged only through gmin stepping, with a singular-matrix warning.
      - weakens the fault proof
@@ -71,7 +71,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high. The hand-sized detector ran at 2.0 times its 1:1 ratio at tt (Runs, section Mirror ratio at tt).
      - weakens responsivity_model, breaks current_low
      - Fixed. The detector and replica pairs are cascoded, and the cascode gates come from a diode stacked on the bias diode, so the pairs' drains sit at the bias diode's own drain voltage. The tables carry a drain-voltage axis for the sizer.
-     - The own spec row mirror_error holds the detector current within ±10 % of twice the bias resistor's current at every corner after extraction with wire resistance. The CI run at 29c609f gave 1.5 % (ss_cold) to 6.1 % (ff_hot) (Runs, section Cascoded detector at 29c609f). ``tests/detector.test`` holds the sizer's detector current and v(``det``) within 10 % of an operating point of the schematic at tt and ff_hot (-0.4 % and +0.4 % at tt, -1.6 % and +1.8 % at ff_hot at f1d30a8).
+     - The own spec row mirror_error holds the detector current within ±10 % of twice the bias resistor's current at every corner after extraction with wire resistance. The CI run at 29c609f gave 1.5 % (ss_cold) to 6.1 % (ff_hot) (Runs, section Cascoded detector at 29c609f). ``tests/detector.test`` holds the sizer's detector current and v(``det``) within 10 % of an operating point of the schematic at tt and ff_hot (-0.4 % and +0.4 % at tt, -1.6 % and +1.8 % at ff_hot in the CI run at 2cb8dbe).
    * - S1
      - The integrator's own offset, tens of microvolts at ``det``, is tens of millivolts at the chain output, as large as V_th. A die with +40 mV of integrator offset idles at +10 mV and reads 1 without a carrier, while the offset row reads better than a good die.
      - breaks wake on such dice

@@ -113,6 +113,20 @@ foreach corner {tt ff_hot} {
     } -result {1 1}
 }
 
+# reference current and v(vg) of the sizer's bias branch against the same operating points
+foreach corner {tt ff_hot} {
+    test detector-bias-$corner "predicted reference current and v(vg) within 10 % of the schematic at $corner" -body {
+        set simulated [outcome meters_$corner]
+        set current [dict get $predicted $corner reference_ua]
+        set gate [dict get $predicted $corner vg_mv]
+        puts [format "bias at %s: reference %.3f uA predicted, %.3f uA simulated (%+.1f %%);\
+            v(vg) %.1f mV predicted, %.1f mV simulated (%+.1f %%)" $corner \
+            $current [dict get $simulated reference_ua] [expr {100 * ($current / [dict get $simulated reference_ua] - 1)}] \
+            $gate [dict get $simulated vg_mv] [expr {100 * ($gate / [dict get $simulated vg_mv] - 1)}]]
+        list [close_to $current [dict get $simulated reference_ua] 0.10] [close_to $gate [dict get $simulated vg_mv] 0.10]
+    } -result {1 1}
+}
+
 test detector-nep-tt {predicted NEP within 25 % of the rx bench on the schematic at tt} -body {
     set nep [dict get $predicted tt nep_pw]
     set simulated [dict get [outcome rx_tt] nep_pw]

@@ -52,7 +52,7 @@ proc metered_schematic {root} {
     return [join $lines \n]
 }
 
-# operating point of the metered schematic under a corner header: detector and reference currents, v(det)
+# operating point of the metered schematic under a corner header: detector and reference currents, v(det), v(vg)
 proc metered_deck {root header} {
     set netlist [join [list {*}$header [metered_schematic $root] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe"] \n]
     set control {
@@ -60,9 +60,11 @@ proc metered_deck {root header} {
         let det_ua = (i(v.xdut.vmeter_xm1) + i(v.xdut.vmeter_xm2)) * 1e6
         let reference_ua = i(v.xdut.vmeter_bias) * 1e6
         let det_v = v(xdut.det)
+        let vg_mv = v(xdut.vg) * 1e3
         echo "det_ua = $&det_ua"
         echo "reference_ua = $&reference_ua"
         echo "det_v = $&det_v"
+        echo "vg_mv = $&vg_mv"
     }
     return [list $netlist $control]
 }

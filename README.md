@@ -86,7 +86,7 @@ Each candidate is evaluated at the five corners of the specification. One short 
 
 Among the candidates within every limit, the sizer takes the least current that reaches the stretch NEP of 17.8 pW/√Hz at every corner, and where none does, the least worst-corner NEP within 100 µA of detector and replica current at ff_hot. The whole-cell limit is the project's own addition: current_low is met today, and a met row must not be given up, while no candidate reaches the stretch NEP within 100 µA. The report lists the chosen point's figures and headroom per corner and the least worst-corner NEP for each 10 µA of current.
 
-The prediction is compared with signoff's rx bench by the spec row responsivity_model, and with ngspice on the schematic by `tests/detector.test`. Three parts of the model are known to be coarse. The tables interpolate linearly in drain voltage, which reads g_ds high where the pair's drain lies between the 0.1 V and 0.2 V grid points (ff_hot). The gate leakage of the decoupling capacitor into `vg` is left out, which leaves the predicted mirror error about 2 points low at ff_hot. The carrier loss found after extraction was about twice the modelled one, which the carrier-loss limit allows for (Runs, section Sized detector at 2cb8dbe).
+The prediction is compared with signoff's rx bench by the spec row responsivity_model, and with ngspice on the schematic by `tests/detector.test`. Three parts of the model are known to be coarse. The tables interpolate linearly in drain voltage, which reads g_ds high where the pair's drain lies between the 0.1 V and 0.2 V grid points (ff_hot). The gate leakage of the decoupling capacitor into `vg` is left out, which leaves the predicted mirror error about 2 points low at ff_hot (Runs, section Sized detector at 2cb8dbe). The carrier loss found after extraction was about twice the modelled one, which the carrier-loss limit allows for (Runs, section Sized detector at 2cb8dbe).
 
 ### Link equations
 
