@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R12 come from a review of the front end's architecture before design started, in which concrete cases were worked through at the worst corner with ngspice probes and hand calculations. Findings S1 to S5 come from a second reading of the architecture and the specification, in which nothing was simulated. Findings T1 to T5 come from a review of the revised offset loop and detector bias after the first detector layout, with short ngspice probes and a discrete-time model of the loop. Of these only S2 could be simulated here so far, on the detector alone, and the other four concern parts that are not built yet. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
+Findings R1 to R12 come from a review of the front end's architecture before design started, in which concrete cases were worked through at the worst corner with ngspice probes and hand calculations. Findings S1 to S5 come from a second reading of the architecture and the specification, in which nothing was simulated. Findings T1 to T5 come from a review of the revised offset loop and detector bias after the first detector layout, with short ngspice probes and a discrete-time model of the loop. Of these only S2 could be simulated here so far, on the detector alone, and the other four concern parts that are not built yet. Findings U1 to U5 come from a review of the third revision after the detector sizer landed, with five short ngspice probes of the extracted detector and a discrete-time model of the loop. The table keeps each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
    * - R6
      - ``settle`` held for 256 clock cycles could move the integrator by only 102 mV, and a -30 mV sample settled after 2.8 ms.
      - breaks startup for tail samples
-     - The settle length follows from the range, G_OF and the boosted slew rate at ss_cold with a factor of 2, and ends early once ``dout`` has toggled (see S5).
+     - The settle length follows from the range, G_OF and the boosted slew rate at ss_cold with a factor of 2. The early end once ``dout`` had toggled (S5) was dropped after U4, and ``settle`` now ends by its count alone.
      - ``todo:startup``, ``todo:correlator``
    * - R7
      - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
@@ -95,7 +95,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
    * - S5
      - A transition of ``dout`` while the bias core starts ends ``settle`` before the loop has acquired a large offset, which leaves the receiver deaf for 15 ms at tt and 28 ms at ss_cold.
      - breaks startup
-     - ``din`` is ignored for the early end of ``settle`` until the worst-corner bias start-up time has passed after supply and clock are valid. A 1-to-0 transition in that time is tested.
+     - ``settle`` has no early end since U4, so a transition of ``dout`` cannot end it. A 1-to-0 transition while ``settle`` is high is tested.
      - ``todo:review-settle-early-exit``
    * - T1
      - With only A3 and A4 switched during settle, A1·A2 clipped beyond ±6 mV at ``det``, k was 0.011 per period and the hold pole kept the loop slower than 25 periods, so a 4 mV sample was still clipped after 100 periods.
@@ -122,3 +122,28 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - puts the area row at risk
      - MIM only for C_int, C_s and the settle capacitors. Hold and band-limit capacitors are MOS capacitors on driven nodes under the MIM, and the area is budgeted from the MIM footprint.
      - ``todo:offset-loop``, ``todo:sizer``, and the area row
+   * - U1
+     - Ten 800 kHz periods of the extracted detector with a clocked stub took 10.7 s of CPU time at reltol 1e-3 and 33 s at 1e-5, so 200 offset samples of 100 periods would take 6 to 18 CPU hours, and a 24.5 MHz co-simulation of the 120 µs pattern about 14 minutes.
+     - breaks the CI time limit once the offset Monte Carlo lands
+     - Clocked benches run at reltol 1e-3. Each offset sample starts from a servo-preset state and runs about 15 periods of the real loop, and acquisition is shown by the five-run ``loop`` bench and the start-up bench. The CPU cost per period is measured before any bench length is fixed.
+     - COSTS_U1 ``todo:offset-loop``, ``wakeup_fe:spec:offset``, ``todo:startup``.
+   * - U2
+     - The extracted detector idles at v(``ref``) − v(``det``) of 0.16 mV to 0.48 mV with no mismatch, which 60 dB of chain gain turns into 0.16 V to 0.48 V at the output, where A4 is compressed by 2 dB to 7 dB.
+     - fails the chain gain row on a correct design
+     - The rx bench places the chain output at the idle level, -V_th, with a bench servo on the integrator's nets (crossover below 10 Hz, through 1 TΩ or more), or with a bench current into ``det`` before the loop exists, and takes gain and noise there.
+     - ``todo:baseband`` (the chain_gain row at five corners)
+   * - U3
+     - When ``settle`` falls the hold still holds the low-gain value, about one V_th from the full-gain target. A transfer right after it left 0.20 δ after two transfers, moved the idle by 0.25 δ to 0.47 δ, and made a 1.1 kHz corner read 0.69 kHz.
+     - loop_residual and loop_corner fail or pass at random
+     - The correlator restarts its ``xfer`` count when ``settle`` falls, so the first normal transfer comes 32 periods later, and the benches time it the same way. k is taken from a known step of about δ planted at least 32 periods before a transfer.
+     - ``todo:offset-loop`` (the ``loop`` bench at five corners), ``todo:correlator`` (an Icarus test of the restart)
+   * - U4
+     - ``settle`` ended once ``din`` had toggled, but the loop settles to -V_th·r, so a toggle marks the zero crossing with 60 % to 100 % of δ still to go, and the receiver idled at the latch threshold for up to 640 µs after such a power-up.
+     - breaks the idle margin after power-up
+     - ``settle`` ends by its count alone, which covers the bias start-up and the loop's acquisition at the slowest corner. An Icarus case checks that a ``din`` toggle while ``settle`` is high does not end it.
+     - ``todo:review-settle-early-exit``, ``todo:startup``
+   * - U5
+     - Cutting one of the two wires from the integrator to A_OF left a floating gate at 0.33 V, and the driven half alone moved v(``det``) − v(``ref``) from -157 mV to +50 mV, so it could null a planted 30 mV of one sign and ``loop_open`` would pass.
+     - the ``loop_open`` fault can pass unseen
+     - The patch cuts both wires, and the closing note of that part shows the failing value at every corner.
+     - ``todo:fault-loop_open``

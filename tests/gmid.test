@@ -9,6 +9,17 @@ file delete -force $work
 file mkdir $work
 set builtTables $wake::gmid::tables
 
+# every built table read and checked at once by child processes, whose copies the lookups read
+set allTables {}
+foreach device $wake::gmid::devices {
+    foreach corner $wake::gmid::corners {
+        foreach temp $wake::gmid::temperatures {
+            lappend allTables [list $device $corner $temp]
+        }
+    }
+}
+set tableOutcomes [wake::gmid::preload [file join $work tables] $allTables]
+
 proc relative_error {predicted simulated} {
     return [expr {($predicted - $simulated) / double($simulated)}]
 }
@@ -451,6 +462,77 @@ test gmid-missing-table {a missing table fails} -body {
     synthetic_lookup [file join $work nothing] -length 1 -width 2 -vds 0.4 -vgs 0.1
 } -returnCodes error -match glob -result {no table for sg13_lv_nmos tt 27 C (*)}
 
+# numbers outside the plain form take the check of each field
+set plainLookup [synthetic_lookup [file join $synthetic ascending] -length 1 -width 2 -vds 0.4 -gmid 22.5]
+test gmid-unplain-numbers {a table with exponents in capitals gives the same lookup} -body {
+    set folder [damaged unplain {join [string map {e- E-} $lines] \n}]
+    expr {[synthetic_lookup $folder -length 1 -width 2 -vds 0.4 -gmid 22.5] eq $plainLookup}
+} -result 1
+
+test gmid-leading-zero {a field with a leading zero and an 8 fails as no number} -body {
+    synthetic_lookup [damaged leading-zero {join [lreplace $lines 5 5 [join [lreplace [split [lindex $lines 5] ,] 5 5 08] ,]] \n}] \
+        -length 1 -width 2 -vds 0.4 -vgs 0.1
+} -returnCodes error -match glob -result {*line 6 holds "08", which is no number}
+
+# tables read by child processes
+proc preloaded {name folder} {
+    set saved $wake::gmid::tables
+    set wake::gmid::tables $folder
+    wake::gmid::forget
+    try {
+        set outcome [dict get [wake::gmid::preload [file join $::work preload $name] {{sg13_lv_nmos tt 27}}] \
+            {sg13_lv_nmos tt 27}]
+        set failed [catch {wake::gmid::lookup sg13_lv_nmos tt 27 -length 1 -width 2 -vds 0.4 -gmid 22.5} found]
+        return [list $outcome $failed $found]
+    } finally {
+        set wake::gmid::tables $saved
+        wake::gmid::forget
+    }
+}
+
+test gmid-preload {a table read by a child gives its grid sizes and the lookup of the file itself} -body {
+    lassign [preloaded whole [file join $synthetic ascending]] outcome failed found
+    list $outcome $failed [expr {$found eq $plainLookup}]
+} -result {{0 {2 2 2 4}} 0 1}
+
+test gmid-preload-damaged {a damaged table read by a child fails as it does in load} -body {
+    set folder [file join $damage truncated-line]
+    lassign [preloaded damaged $folder] outcome failed found
+    set direct [catch {synthetic_lookup $folder -length 1 -width 2 -vds 0.4 -gmid 22.5} message]
+    list [lindex $outcome 0] [expr {[lindex $outcome 1] eq $message}] $failed [expr {$found eq $message}] $direct
+} -result {1 1 1 1 1}
+
+test gmid-preload-missing {a missing table read by a child fails} -body {
+    lindex [preloaded missing [file join $work nothing]] 0
+} -match glob -result {1 {no table for sg13_lv_nmos tt 27 C (*)}}
+
+test gmid-preload-crash {a child that stops before its outcome fails, and no copy stands in} -body {
+    set saved $wake::gmid::library
+    set wake::gmid::library [file join $work nothing]
+    try {
+        lassign [preloaded crash [file join $synthetic ascending]] outcome failed found
+    } finally {
+        set wake::gmid::library $saved
+    }
+    list $outcome $failed [expr {$found eq $plainLookup}]
+} -match glob -result {{1 {the child that loads sg13_lv_nmos_tt_27C left no outcome, exit code 1: can't find package wake*}} 0 1}
+
+test gmid-preload-copy-damaged {a garbled copy of a table fails in load} -body {
+    set wake::gmid::tables [file join $synthetic ascending]
+    wake::gmid::forget
+    try {
+        wake::gmid::preload [file join $work preload garbled] {{sg13_lv_nmos tt 27}}
+        set copy [file join $work preload garbled sg13_lv_nmos_tt_27C table]
+        set out [open $copy w]
+        puts $out "file"
+        close $out
+        wake::gmid::load sg13_lv_nmos tt 27
+    } finally {
+        set wake::gmid::tables $builtTables
+        wake::gmid::forget
+    }
+} -returnCodes error -match glob -result {the checked copy */preload/garbled/sg13_lv_nmos_tt_27C/table of */sg13_lv_nmos_tt_27C.csv is damaged}
+
 # conversion of sweep output on a one-device grid
 proc convert_case {name scale mode} {
     set folder [file join $::work sweeps $name]
@@ -520,25 +602,18 @@ test gmid-table-nokit-section {a table of a corner section that the kit lacks fa
 
 # every built table is whole
 test gmid-tables-complete {every table of the build loads with its full grid} -body {
+    set grid [list [llength $wake::gmid::lengths] [llength $wake::gmid::fingerWidths] \
+        [llength $wake::gmid::drains] [expr {round($wake::gmid::gateTop / $wake::gmid::gateStep) + 1}]]
     set wrong {}
-    foreach device $wake::gmid::devices {
-        foreach corner $wake::gmid::corners {
-            foreach temp $wake::gmid::temperatures {
-                if {[catch {wake::gmid::load $device $corner $temp} table]} {
-                    lappend wrong $table
-                    continue
-                }
-                set shape [list [llength [dict get $table lengths]] [llength [dict get $table fingers]] \
-                    [llength [dict get $table drains]] [llength [dict get $table gates]]]
-                if {$shape ne [list [llength $wake::gmid::lengths] [llength $wake::gmid::fingerWidths] \
-                        [llength $wake::gmid::drains] [expr {round($wake::gmid::gateTop / $wake::gmid::gateStep) + 1}]]} {
-                    lappend wrong "[wake::gmid::name $device $corner $temp]: grid $shape"
-                }
-                wake::gmid::forget
-            }
+    foreach name $allTables {
+        lassign [dict get $tableOutcomes $name] failed found
+        if {$failed} {
+            lappend wrong $found
+        } elseif {$found ne $grid} {
+            lappend wrong "[wake::gmid::name {*}$name]: grid $found"
         }
     }
-    set wrong
-} -result {}
+    list [llength $allTables] $wrong
+} -result {30 {}}
 
 cleanupTests

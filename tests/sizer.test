@@ -117,23 +117,36 @@ foreach {name changes expected} {
     budget_under {ff_hot {det_ua 82.8}} {}
     current_over {ss_cold {idd_ua 47.6}} {{current 47.6 uA at ss_cold}}
     current_under {ss_cold {idd_ua 47.4}} {}
-    gate_over {ff_cold {gate_f 4.34e-13}} {{gate capacitance 0.43 pF at ff_cold}}
+    gate_over {ff_cold {gate_f 4.34e-13}} {{gate capacitance 0.434 pF at ff_cold}}
     gate_under {ff_cold {gate_f 4.33e-13}} {}
     loss_over {ss_hot {carrier_loss_pct 1.51}} {{carrier loss 1.51 % at ss_hot}}
     loss_under {ss_hot {carrier_loss_pct 1.49}} {}
+    responsivity_rounded {ss_hot {responsivity_vpw 1999.6}} {{responsivity 1999.6 V/W at ss_hot}}
+    responsivity_close {ss_hot {responsivity_vpw 1999.996}} {{responsivity 1999.996 V/W at ss_hot}}
+    headroom_rounded {ff_hot {headroom_mv -0.04}} {{headroom -0.04 mV at ff_hot}}
+    budget_rounded {ff_hot {det_ua 82.86}} {{detector and replica 165.72 uA at ff_hot, above 165.7 uA}}
+    current_rounded {ss_cold {idd_ua 47.54}} {{current 47.54 uA at ss_cold}}
+    gate_rounded {ff_cold {gate_f 4.3334e-13}} {{gate capacitance 0.43334 pF at ff_cold}}
+    loss_rounded {ss_hot {carrier_loss_pct 1.501}} {{carrier loss 1.501 % at ss_hot}}
     every_limit {
         ss_cold {idd_ua 47.6} ss_hot {responsivity_vpw 1999 carrier_loss_pct 1.51} ff_cold {gate_f 4.34e-13}
         ff_hot {headroom_mv -0.1 det_ua 82.9}
     } {
         {responsivity 1999 V/W at ss_hot} {headroom -0.1 mV at ff_hot}
         {detector and replica 165.8 uA at ff_hot, above 165.7 uA} {current 47.6 uA at ss_cold}
-        {carrier loss 1.51 % at ss_hot} {gate capacitance 0.43 pF at ff_cold}
+        {carrier loss 1.51 % at ss_hot} {gate capacitance 0.434 pF at ff_cold}
     }
 } {
     test sizer-refusals-$name "refusals with $name" -body {
         wake::sizer::refusals [corner_figures $changes]
     } -result [list {*}$expected]
 }
+
+test sizer-past {a value is printed past its limit on either side} -body {
+    list [wake::sizer::past 1999 2000 below 0] [wake::sizer::past 1999.6 2000 below 0] \
+        [wake::sizer::past 2000.4 2000 above 0] [wake::sizer::past 2000.6 2000 above 0] \
+        [wake::sizer::past -0.004 0 below 1] [wake::sizer::past 100.01 100 above 1]
+} -result {1999 1999.6 2000.4 2001 -0.004 100.01}
 
 test sizer-refusals-no-gate {a corner without its gate capacitance fails} -body {
     set figures [corner_figures {}]
@@ -229,13 +242,28 @@ test sizer-choose-nep-tie {equal worst NEP goes to the lesser current} -body {
 foreach {name candidates} [list \
     refused [list [candidate first 30 17 {{current 48.0 uA at tt}}] \
         [candidate second 40 20 {{gate capacitance 0.44 pF at ff_hot}}]] \
-    over_ceiling [list [candidate first 60 20] [candidate second 55 25]] \
     empty {} \
 ] {
     test sizer-choose-fails-$name "no choice among $name candidates" -body {
         wake::sizer::choose $candidates
     } -returnCodes error -result {no candidate holds every limit}
 }
+
+# candidates that hold every limit but lie over the ceiling are named as such
+proc over_ceiling {candidates} {
+    catch {wake::sizer::choose $candidates} message
+    return $message
+}
+
+test sizer-choose-fails-over_ceiling {no choice among candidates over the ceiling, the least named in both orders} -body {
+    set first [candidate first 60 20]
+    set second [candidate second 55 25]
+    list [over_ceiling [list $first $second]] [over_ceiling [list $second $first]]
+} -result [lrepeat 2 {the candidates that hold every limit all miss 17.8 pW/rtHz and lie over the ceiling of 100 uA in detector and replica at ff_hot, the least at 110.0 uA}]
+
+test sizer-choose-fails-over_ceiling-edge {a candidate just over the ceiling and a refused one} -body {
+    wake::sizer::choose [list [candidate over 50.002 18] [candidate refused 20 18 {{headroom -1.0 mV at ff_hot}}]]
+} -returnCodes error -result {the candidates that hold every limit all miss 17.8 pW/rtHz and lie over the ceiling of 100 uA in detector and replica at ff_hot, the least at 100.004 uA}
 
 # sizing file
 proc sizing_figures {} {
@@ -304,6 +332,30 @@ foreach {name message} {
     test sizer-csv-fails-$name "read_csv refuses a sizing with $name" -body {
         wake::sizer::read_csv $path
     } -returnCodes error -result [format $message $path]
+}
+
+# a sizing with CRLF line ends, on every line or on the last one only
+proc crlf_copy {name lines} {
+    set in [open [file join $::root tests cases post sizing.csv]]
+    set rows [split [string trimright [read $in] \n] \n]
+    close $in
+    set path [file join $::work $name.csv]
+    set out [open $path w]
+    fconfigure $out -translation lf
+    set number 0
+    foreach row $rows {
+        incr number
+        puts -nonewline $out [expr {$number in $lines ? "$row\r\n" : "$row\n"}]
+    }
+    close $out
+    return $path
+}
+
+foreach {name lines first} {crlf {1 2 3 4 5 6 7} 1 crlf_last {7} 7} {
+    set path [crlf_copy $name $lines]
+    test sizer-csv-fails-$name "read_csv refuses a sizing with CRLF line ends ($name)" -body {
+        wake::sizer::read_csv $path
+    } -returnCodes error -result "$path has CRLF line ends, the first on line $first, and a sizing file takes LF only"
 }
 
 test sizer-csv-fails-missing {read_csv without a file} -body {

@@ -20,9 +20,17 @@ namespace eval wake::gmid {
     variable logKeys {id cgg noise_10k noise_100k ioff}
     variable opVars {gm gds cgg cgsol cgdol vth vdss sfl sid}
 
-    variable tables [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build gmid]
+    variable library [file dirname [file dirname [file normalize [info script]]]]
+    variable tables [file join [file dirname $library] build gmid]
     variable cache
     array set cache {}
+    variable copies
+    array set copies {}
+
+    # A row of plain decimal numbers. No leading zeros, which Tcl would read as an octal
+    # integer and refuse when it holds an 8 or a 9.
+    variable plainNumber {[-+]?(?:0|[1-9][0-9]*)(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?}
+    variable plainRow "^${plainNumber}(?:,${plainNumber})*\$"
 }
 
 proc wake::gmid::name {device corner temp} {
@@ -269,9 +277,21 @@ proc wake::gmid::build {{workers 0}} {
 proc wake::gmid::load {device corner temp} {
     variable cache
     variable header
+    variable copies
+    variable plainRow
     set file [path $device $corner $temp]
     if {[info exists cache($file)]} {
         return $cache($file)
+    }
+    if {[info exists copies($file)]} {
+        set in [open $copies($file)]
+        set table [read $in]
+        close $in
+        if {[catch {dict get $table file} copied] || $copied ne $file} {
+            error "the checked copy $copies($file) of $file is damaged"
+        }
+        set cache($file) $table
+        return $table
     }
     if {![file readable $file]} {
         error "no table for $device $corner $temp C ($file)"
@@ -289,20 +309,26 @@ proc wake::gmid::load {device corner temp} {
         error "$file has the header \"[lindex $lines 1]\", not the table's columns"
     }
     set width [llength $header]
+    set rows [lrange $lines 2 end]
+
+    # a table of plain numbers passes in one match, with no check of each field
+    set plain [expr {[regexp -all -line $plainRow [join $rows \n]] == [llength $rows]}]
     set blocks [dict create]
     set number 2
-    foreach line [lrange $lines 2 end] {
+    foreach line $rows {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != $width} {
             error "$file line $number has [llength $fields] fields, not $width"
         }
-        if {[regexp -nocase {nan|inf} $line]} {
-            error "$file line $number holds a value that is not finite"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$file line $number holds \"$field\", which is no number"
+        if {!$plain} {
+            if {[regexp -nocase {nan|inf} $line]} {
+                error "$file line $number holds a value that is not finite"
+            }
+            foreach field $fields {
+                if {![string is double -strict $field]} {
+                    error "$file line $number holds \"$field\", which is no number"
+                }
             }
         }
         dict lappend blocks [lrange $fields 0 2] [lrange $fields 3 end]
@@ -351,7 +377,65 @@ proc wake::gmid::load {device corner temp} {
 
 proc wake::gmid::forget {} {
     variable cache
+    variable copies
     array unset cache
+    array unset copies
+}
+
+# Tables read and checked by child processes, several at once, each into a folder of its own.
+# Each name maps to the load's error or to the sizes of the table's grid, and the copy of a
+# table that loaded stands in for its file until forget.
+proc wake::gmid::preload {folder names {workers 0}} {
+    variable library
+    variable tables
+    variable copies
+    file mkdir $folder
+    set script [file join $folder load.tcl]
+    set out [open $script w]
+    puts $out {lappend auto_path [lindex $argv 0]
+package require wake
+lassign [lrange $argv 1 end] wake::gmid::tables device corner temp
+if {[catch {wake::gmid::load $device $corner $temp} table]} {
+    set outcome [list 1 $table]
+} else {
+    set out [open table.part w]
+    puts -nonewline $out $table
+    close $out
+    file rename -force table.part table
+    set outcome [list 0 [lmap key {lengths fingers drains gates} {llength [dict get $table $key]}]]
+}
+set out [open outcome.part w]
+puts $out $outcome
+close $out
+file rename -force outcome.part outcome}
+    close $out
+
+    set jobs {}
+    foreach name $names {
+        set job [file join $folder [name {*}$name]]
+        file delete -force $job
+        file mkdir $job
+        lappend jobs $job [list [info nameofexecutable] $script $library $tables {*}$name]
+    }
+    set results [wake::ngspice::parallel $jobs $workers]
+    set outcomes {}
+    foreach name $names {job command} $jobs {
+        lassign [dict get $results $job] code output
+        set outcome ""
+        if {$code == 0 && [file readable [file join $job outcome]]} {
+            set in [open [file join $job outcome]]
+            set outcome [string trim [read $in]]
+            close $in
+        }
+        if {![string is list $outcome] || [llength $outcome] != 2 || [lindex $outcome 0] ni {0 1}} {
+            set outcome [list 1 "the child that loads [name {*}$name] left no outcome, exit code $code: [string trim $output]"]
+        }
+        if {[lindex $outcome 0] == 0} {
+            set copies([path {*}$name]) [file join $job table]
+        }
+        dict set outcomes $name $outcome
+    }
+    return $outcomes
 }
 
 # neighbours of x in a grid, and the fraction between them

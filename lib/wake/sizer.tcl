@@ -539,6 +539,18 @@ proc wake::sizer::worst {figures} {
     return $result
 }
 
+# A value past its limit, to the decimals given or to as many more as it takes to print it
+# past the limit. Rounded to the given decimals alone, 1999.6 V/W would read as 2000 V/W.
+proc wake::sizer::past {value limit side decimals} {
+    for {} {$decimals < 17} {incr decimals} {
+        set text [format %.${decimals}f $value]
+        if {($side eq "below" && $text < $limit) || ($side eq "above" && $text > $limit)} {
+            return $text
+        }
+    }
+    return [format %.17g $value]
+}
+
 # the reasons a candidate is refused, empty when it is kept
 proc wake::sizer::refusals {figures} {
     variable leastResponsivity
@@ -551,30 +563,34 @@ proc wake::sizer::refusals {figures} {
     set reasons {}
     lassign [worst_of $figures responsivity_vpw] corner value
     if {$value < $leastResponsivity} {
-        lappend reasons [format "responsivity %.0f V/W at %s" $value $corner]
+        lappend reasons "responsivity [past $value $leastResponsivity below 0] V/W at $corner"
     }
     lassign [worst_of $figures headroom_mv] corner value
     if {$value < 0} {
-        lappend reasons [format "headroom %.1f mV at %s" $value $corner]
+        lappend reasons "headroom [past $value 0 below 1] mV at $corner"
     }
     set spent [expr {[dict get $figures ff_hot det_ua] * 2e-6}]
     set budget [expr {$binding - [tcl::mathop::+ {*}$rest] * 1e-6}]
     if {$spent > $budget} {
-        lappend reasons [format "detector and replica %.1f uA at ff_hot, above %.1f uA" [expr {$spent * 1e6}] [expr {$budget * 1e6}]]
+        lappend reasons [format "detector and replica %s uA at ff_hot, above %.1f uA" \
+            [past [expr {$spent * 1e6}] [expr {$budget * 1e6}] above 1] [expr {$budget * 1e6}]]
     }
     lassign [worst_of $figures idd_ua] corner value
-    if {$value > $stretchCurrent * (1 - $stretchMargin) * 1e6} {
-        lappend reasons [format "current %.1f uA at %s" $value $corner]
+    set limit [expr {$stretchCurrent * (1 - $stretchMargin) * 1e6}]
+    if {$value > $limit} {
+        lappend reasons "current [past $value $limit above 1] uA at $corner"
     }
     dict for {corner values} $figures {
-        if {[dict get $values carrier_loss_pct] > $greatestLoss} {
-            lappend reasons [format "carrier loss %.2f %% at %s" [dict get $values carrier_loss_pct] $corner]
+        set value [dict get $values carrier_loss_pct]
+        if {$value > $greatestLoss} {
+            lappend reasons "carrier loss [past $value $greatestLoss above 2] % at $corner"
             break
         }
     }
     dict for {corner values} $figures {
         if {[dict get $values gate_f] > $greatestGate} {
-            lappend reasons [format "gate capacitance %.2f pF at %s" [expr {[dict get $values gate_f] * 1e12}] $corner]
+            set value [expr {[dict get $values gate_f] * 1e12}]
+            lappend reasons "gate capacitance [past $value [expr {$greatestGate * 1e12}] above 2] pF at $corner"
             break
         }
     }
@@ -587,6 +603,7 @@ proc wake::sizer::choose {candidates} {
     variable ceiling
     set reaching {}
     set under {}
+    set over {}
     foreach candidate $candidates {
         if {[llength [dict get $candidate refusals]] > 0} continue
         set figures [dict get $candidate figures]
@@ -596,6 +613,8 @@ proc wake::sizer::choose {candidates} {
             lappend reaching [list $spent $nep $candidate]
         } elseif {$spent <= $ceiling * 1e6} {
             lappend under [list $nep $spent $candidate]
+        } else {
+            lappend over $spent
         }
     }
     if {[llength $reaching] > 0} {
@@ -603,6 +622,11 @@ proc wake::sizer::choose {candidates} {
     }
     if {[llength $under] > 0} {
         return [lindex [lsort -real -index 0 [lsort -real -index 1 $under]] 0 2]
+    }
+    if {[llength $over] > 0} {
+        set least [tcl::mathfunc::min {*}$over]
+        error [format "the candidates that hold every limit all miss %.1f pW/rtHz and lie over the ceiling of %.0f uA in detector and replica at ff_hot, the least at %s uA" \
+            [expr {$goalNep * 1e12}] [expr {$ceiling * 1e6}] [past $least [expr {$ceiling * 1e6}] above 1]]
     }
     error "no candidate holds every limit"
 }
@@ -797,9 +821,17 @@ proc wake::sizer::read_csv {path} {
     if {![file readable $path]} {
         error "no sizing file $path"
     }
+    # the default translation would turn CRLF into LF unseen
     set in [open $path]
-    set lines [split [string trimright [read $in] \n] \n]
+    fconfigure $in -translation lf
+    set text [read $in]
     close $in
+    set crlf [string first \r\n $text]
+    if {$crlf >= 0} {
+        set line [expr {[regexp -all \n [string range $text 0 $crlf]] + 1}]
+        error "$path has CRLF line ends, the first on line $line, and a sizing file takes LF only"
+    }
+    set lines [split [string trimright $text \n] \n]
     if {![string match "# generated by *" [lindex $lines 0]]} {
         error "$path does not begin with the line that names its generator"
     }

@@ -192,3 +192,58 @@ Both planted faults of this part were caught in the same run. `load_halved` fail
 | whole | 38.6 min | 124.3 min |
 
 A second sizing ran on the same machine during `make test`, so that step's times are high. The faults take longer than the spec, because `load_halved` rebuilds the layout, extracts it and runs the rx bench again at all five corners, and its ff_hot run alone took about 12 minutes.
+
+## Short carrier burst
+
+The rx bench holds one 2.45 GHz transient per corner: 10 ns without a carrier, then a 100 ns burst whose mean over its last 40 ns gives the responsivity. Until dbee75c it held two 500 ns transients, one with and one without the carrier, each averaged over its last 200 ns. Both forms were run on the cell extracted with wire resistance, from the layout of the sizing at dbee75c, in the work tree of this change. `rx_burst.sp` holds the 500 ns forms of dbee75c and prints the mean of every shorter burst from the same run, and `signoff sim rx_burst.toml burst` ran it at every corner. `signoff sim signoff/wakeup_fe.toml rx` ran the new bench, with the KLU solver of the next section.
+
+The mean over the last 40 ns of a burst of each length, against the 500 ns form:
+
+| corner | 60 ns | 70 ns | 80 ns | 90 ns | 100 ns | 120 ns | 200 ns |
+|---|---|---|---|---|---|---|---|
+| tt | -0.331 % | -0.051 % | -0.012 % | -0.006 % | -0.005 % | -0.004 % | -0.002 % |
+| ss_cold | -1.290 % | -0.318 % | -0.082 % | -0.025 % | -0.011 % | -0.006 % | -0.003 % |
+| ss_hot | -0.554 % | -0.099 % | -0.020 % | -0.006 % | -0.004 % | -0.003 % | -0.001 % |
+| ff_cold | -0.153 % | -0.022 % | -0.009 % | -0.007 % | -0.006 % | -0.004 % | -0.001 % |
+| ff_hot | -0.050 % | -0.008 % | -0.006 % | -0.004 % | -0.004 % | -0.003 % | -0.001 % |
+
+The output settles with one main time constant, about 7 ns at ss_cold, where the loads are largest, and under 4 ns at ff_hot. A slow creep of about 0.005 % remains to 500 ns. A probe of the schematic at tt read the first 50 ns of a burst 6.5 % under its settled mean, which is a time constant of about 3.3 ns, against about 5.4 ns for the extraction at tt, so the extraction's wiring slows the output by about 1.6 times. A 100 ns burst keeps the worst corner within 0.011 %.
+
+| corner | responsivity, 500 ns (V/W) | 100 ns (V/W) | difference | delivered power, 500 ns (nW) | 100 ns (nW) | difference | carrier off, 500 ns (V/W) | 10 ns lead-in (V/W) | `settling_pct` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4822.54 | 4822.32 | -0.005 % | 99.604 | 99.610 | +0.006 % | 0 | 0 | 0.0011 % |
+| ss_cold | 7605.70 | 7604.86 | -0.011 % | 99.289 | 99.295 | +0.006 % | 0.001 | 0 | 0.0085 % |
+| ss_hot | 3724.45 | 3724.30 | -0.004 % | 99.377 | 99.383 | +0.006 % | 0 | 0 | 0.0015 % |
+| ff_cold | 6922.05 | 6921.66 | -0.006 % | 99.684 | 99.689 | +0.006 % | 0 | 0 | 0.0014 % |
+| ff_hot | 3081.83 | 3081.71 | -0.004 % | 99.646 | 99.652 | +0.006 % | 0 | 0 | 0.0011 % |
+
+Every figure lies within 0.1 % of the 500 ns form, and the carrier-off figure within its row. The output did not move from its operating point during the lead-in at any corner, so the carrier-off figure printed 0. The own row burst_settling holds `settling_pct` within ±0.05 %. The two 500 ns transients took 13.0 CPU minutes a corner in that run (64.8 CPU minutes for the five corners, on a machine loaded to about 10 runs on 8 cores), and the new bench takes about 1 CPU minute (next section).
+
+## Solver levers of the rx bench
+
+`rx_levers.tcl` runs `benches/rx.sp` on the extracted cell under each lever at tt and ff_hot (`tclsh runs/rx_levers.tcl build/study/levers tt ff_hot`). It takes the extraction and signoff's header from a dc run of `signoff sim`, extracts the cell a second time with capacitance only, and prints the bench's figures with the CPU time and Newton iterations of every analysis. The CPU times are read from the ngspice process's own /proc entry after each analysis, because ngspice's `rusage` times are wall-clock times and the machine was shared.
+
+The bench as committed runs its transients under the KLU solver. ngspice 45 refuses `.noise` under KLU, and a `reset` brings back the deck's solver, so the deck sets `option klu` after each reset and `option sparse` before the ac and noise runs.
+
+| analysis | tt: CPU | timepoints | iterations | ff_hot: CPU | timepoints | iterations |
+|---|---|---|---|---|---|---|
+| netlist and setup | 0.66 s | | | 0.69 s | | |
+| transient at 2.45 GHz, with its operating point | 58.6 s | 11009 | 30227 | 55.6 s | 11009 | 29886 |
+| transient at 24.5 MHz | 2.8 s | 509 | 1412 | 3.1 s | 509 | 1401 |
+| ac, 96 points | 0.31 s | | 10 | 0.34 s | | 9 |
+| noise, 96 points | 0.38 s | | 10 | 0.39 s | | 9 |
+| whole run | 62.4 s | | | 59.9 s | | |
+
+The carrier transient is 94 % of the run. The step is held at the bench's maximum of 10 ps throughout (11009 points for 110 ns), at 2.7 Newton iterations a point and about 5.3 ms of CPU time a point. The extracted cell has 589 circuit equations against 326 with capacitance only. The rx bench on the schematic took 6.7 s of CPU time at tt in `signoff sim --schematic`, so the extraction with wire resistance costs about nine times the schematic.
+
+| lever | figures against the bench at tt | at ff_hot | CPU at tt | at ff_hot | kept |
+|---|---|---|---|---|---|
+| the bench (KLU for the transients) | | | 62.4 s | 59.9 s | yes |
+| Sparse throughout (the bench at dbee75c) | equal to six digits | equal to six digits | 116.0 s | 111.9 s | no |
+| `method=gear` | responsivity -0.016 %, short form +0.024 %, NEP +0.016 % | -0.016 %, +0.034 %, +0.016 % | 62.6 s | 61.4 s | no, no gain |
+| maximum step 15 ps | responsivity -0.083 %, NEP +0.083 % | -0.167 %, +0.168 % | 44.8 s | 42.4 s | no, over 0.1 % |
+| maximum step 20 ps | responsivity -0.129 %, NEP +0.129 % | -0.262 %, +0.263 % | 35.1 s | 32.1 s | no, over 0.1 % |
+| capacitance only, KLU | responsivity +0.232 %, power +0.073 %, short form +0.076 %, NEP -0.311 % | -0.178 %, -0.193 %, -0.396 %, +0.102 % | 37.8 s | 35.7 s | measured only |
+| capacitance only, Sparse | as above | as above | 38.2 s | 34.5 s | measured only |
+
+KLU gave every figure to the six digits that the bench prints and halved the transients' CPU time. Gear integration moved nothing by more than 0.034 % but saved no time, because the step is set by the maximum step and not by the truncation error. A longer maximum step saves time in proportion but moves the responsivity past 0.1 % at ff_hot. The cell extracted with capacitance only runs 1.7 times faster than the bench, and its figures lie 0.04 % to 0.40 % from those with wire resistance. That is outside the 0.1 % of this study, so it suits the baseband and clocked benches to come, while the RF front keeps a cell of its own extracted with wire resistance. KLU gains nothing there, because the smaller matrix is cheap to factor.
