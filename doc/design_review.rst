@@ -56,7 +56,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A co-simulation at 245 MHz takes 18 minutes, and four of them with settling exceed the CI time limit on two cores.
      - breaks the CI time limit
      - The co-simulations run at 24.5 MHz. The rx bench prints the responsivity at 24.5 MHz (``responsivity_short_vpw``) beside the one at 2.45 GHz, and each issue records the measured CI time.
-     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores.
+     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores. The rx bench now holds one 2.45 GHz transient of 110 ns per corner under the KLU solver, which gave every figure of the two 500 ns transients of dbee75c within 0.011 % (Runs, sections Short carrier burst and Solver levers of the rx bench). The CI run at 87380d4 took 6.8 min of wall time and 33.4 CPU minutes on 8 cores, with the spec check at 63 s and the faults at 114 s, against 41.9 min and 148 CPU minutes at dbee75c (Runs, section CI run at 87380d4).
    * - R10
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows
@@ -126,7 +126,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - Ten 800 kHz periods of the extracted detector with a clocked stub took 10.7 s of CPU time at reltol 1e-3 and 33 s at 1e-5, so 200 offset samples of 100 periods would take 6 to 18 CPU hours, and a 24.5 MHz co-simulation of the 120 µs pattern about 14 minutes.
      - breaks the CI time limit once the offset Monte Carlo lands
      - Clocked benches run at reltol 1e-3. Each offset sample starts from a servo-preset state and runs about 15 periods of the real loop, and acquisition is shown by the five-run ``loop`` bench and the start-up bench. The CPU cost per period is measured before any bench length is fixed.
-     - COSTS_U1 ``todo:offset-loop``, ``wakeup_fe:spec:offset``, ``todo:startup``.
+     - The costs were measured on the extracted detector with a clocked stand-in of 19 devices (Runs, section Clocked stand-in cost). A period took 1.1 s of CPU time at reltol 1e-3 and 2.1 s at 1e-5 with the KLU solver, and 1.9 s and 3.6 s with Sparse. A 24.5 MHz carrier timepoint took 4.6 ms to 5.3 ms with KLU and 8.6 ms to 9.3 ms with Sparse. At reltol 1e-3 with trapezoidal integration the stand-in's latch decided wrong in half the periods at tt, so a clocked bench needs 1e-5 or a check against it (``todo:review-clocked-tolerance``). The benches themselves are ``todo:offset-loop``, ``wakeup_fe:spec:offset`` and ``todo:startup``.
    * - U2
      - The extracted detector idles at v(``ref``) − v(``det``) of 0.16 mV to 0.48 mV with no mismatch, which 60 dB of chain gain turns into 0.16 V to 0.48 V at the output, where A4 is compressed by 2 dB to 7 dB.
      - fails the chain gain row on a correct design

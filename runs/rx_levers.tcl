@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh runs/rx_levers.tcl OUT CORNER ?CORNER ...?
-# Runs benches/rx.sp on the extracted cell under each solver lever and prints its figures,
-# and the CPU time and Newton iterations of each analysis.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require wake

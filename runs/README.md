@@ -195,7 +195,7 @@ A second sizing ran on the same machine during `make test`, so that step's times
 
 ## Short carrier burst
 
-The rx bench holds one 2.45 GHz transient per corner: 10 ns without a carrier, then a 100 ns burst whose mean over its last 40 ns gives the responsivity. Until dbee75c it held two 500 ns transients, one with and one without the carrier, each averaged over its last 200 ns. Both forms were run on the cell extracted with wire resistance, from the layout of the sizing at dbee75c, in the work tree of this change. `rx_burst.sp` holds the 500 ns forms of dbee75c and prints the mean of every shorter burst from the same run, and `signoff sim rx_burst.toml burst` ran it at every corner. `signoff sim signoff/wakeup_fe.toml rx` ran the new bench, with the KLU solver of the next section.
+The rx bench holds one 2.45 GHz transient per corner: 10 ns without a carrier, then a 100 ns burst whose mean over its last 40 ns gives the responsivity. Until dbee75c it held two 500 ns transients, one with and one without the carrier, each averaged over its last 200 ns. Both forms were run on the cell extracted with wire resistance, from the layout of the sizing at dbee75c, in the work tree of 87380d4. `rx_burst.sp` holds the 500 ns forms of dbee75c and prints the mean of every shorter burst from the same run, and `signoff sim rx_burst.toml burst` ran it at every corner. `signoff sim signoff/wakeup_fe.toml rx` ran the new bench, with the KLU solver of the next section.
 
 The mean over the last 40 ns of a burst of each length, against the 500 ns form:
 
@@ -247,3 +247,66 @@ The carrier transient is 94 % of the run. The step is held at the bench's maximu
 | capacitance only, Sparse | as above | as above | 38.2 s | 34.5 s | measured only |
 
 KLU gave every figure to the six digits that the bench prints and halved the transients' CPU time. Gear integration moved nothing by more than 0.034 % but saved no time, because the step is set by the maximum step and not by the truncation error. A longer maximum step saves time in proportion but moves the responsivity past 0.1 % at ff_hot. The cell extracted with capacitance only runs 1.7 times faster than the bench, and its figures lie 0.04 % to 0.40 % from those with wire resistance. That is outside the 0.1 % of this study, so it suits the baseband and clocked benches to come, while the RF front keeps a cell of its own extracted with wire resistance. KLU gains nothing there, because the smaller matrix is cheap to factor.
+
+## Clocked stand-in cost
+
+`clocked_standin.sp` hangs a sampled latch on `det` and `ref` of the extracted cell, as a stand-in for the clocked benches to come. Two transmission gates (sg13_lv_nmos 1 µm and sg13_lv_pmos 2 µm wide, both 0.13 µm long) sample the nets onto two `cap_cmim` capacitors of 8 µm × 8 µm (about 97 fF) in the first half of each 800 kHz period. A StrongARM latch of 11 devices reads the capacitors 5 ns after they are released, and two inverters buffer its outputs, 19 MOS devices in all. The clock phases are pulse sources with 1 ns edges, and the RF inputs are terminated as in the rx bench with its sources at zero amplitude. A bench current of 50 nA into `det`, reversed every period, plants +2.3 mV and -2.9 mV between the capacitors at tt (+1.2 mV and -2.4 mV at ff_hot), so the latch output `q` must alternate. The deck runs ten periods (12.5 µs) after the operating point, with the time step bounded at 10 ns.
+
+`signoff sim clocked_standin.toml standin` extracted the cell with wire resistance, from the same layout as the sections above, at tt and ff_hot. With the stand-in the circuit has 663 equations. `clocked_cost.sh` ran the deck that signoff wrote again with only its `.options` line changed, and 2 µs of the rx bench's short form on the same extraction (24.5 MHz at -40 dBm, `tran 500p 2u 0 1n`). Each case was one ngspice process with one thread, and each ran three times on the shared machine (load average 5.9 to 15.8 on 8 cores). Timepoints and iterations were the same in every pass. The times are the transient's own time as ngspice's `rusage` reports it, as the median of the three passes. Each process's user time was within 0.5 s of its wall time, so they stand for CPU time, and the passes differed by up to 30 %.
+
+Stand-in, ten periods:
+
+| corner | reltol | method | solver | timepoints | iterations | CPU (s) | CPU a period (s) | decisions right |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1e-3 | trapezoidal | Sparse | 1774 | 5097 | 18.8 | 1.88 | 5 of 10 |
+| tt | 1e-3 | trapezoidal | KLU | 1772 | 4996 | 10.9 | 1.09 | 5 of 10 |
+| tt | 1e-5 | trapezoidal | Sparse | 3128 | 9738 | 35.8 | 3.58 | 10 of 10 |
+| tt | 1e-5 | trapezoidal | KLU | 3141 | 9785 | 20.9 | 2.09 | 10 of 10 |
+| tt | 1e-3 | gear | Sparse | 1872 | 5227 | 19.3 | 1.93 | 10 of 10 |
+| tt | 1e-3 | gear | KLU | 1872 | 5200 | 11.0 | 1.10 | 10 of 10 |
+| ff_hot | 1e-3 | trapezoidal | Sparse | 1792 | 5364 | 17.9 | 1.79 | 10 of 10 |
+| ff_hot | 1e-3 | trapezoidal | KLU | 1792 | 5364 | 11.5 | 1.15 | 10 of 10 |
+| ff_hot | 1e-5 | trapezoidal | Sparse | 3046 | 9417 | 33.8 | 3.38 | 10 of 10 |
+| ff_hot | 1e-5 | trapezoidal | KLU | 3050 | 9426 | 20.1 | 2.01 | 10 of 10 |
+| ff_hot | 1e-3 | gear | Sparse | 1872 | 4889 | 17.7 | 1.77 | 10 of 10 |
+| ff_hot | 1e-3 | gear | KLU | 1872 | 4889 | 9.9 | 0.99 | 10 of 10 |
+
+Carrier at 24.5 MHz, 2 µs:
+
+| corner | reltol | method | solver | timepoints | iterations | CPU (s) | ms a timepoint | responsivity (V/W) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1e-5 | trapezoidal | Sparse | 2009 | 5560 | 18.6 | 9.3 | 4838.2 |
+| tt | 1e-5 | trapezoidal | KLU | 2009 | 5560 | 10.2 | 5.1 | 4838.2 |
+| tt | 1e-3 | trapezoidal | Sparse | 2009 | 5406 | 17.7 | 8.8 | 4835.3 |
+| tt | 1e-3 | trapezoidal | KLU | 2009 | 5406 | 9.5 | 4.7 | 4835.3 |
+| tt | 1e-3 | gear | Sparse | 2009 | 5474 | 18.2 | 9.1 | 4836.5 |
+| tt | 1e-3 | gear | KLU | 2009 | 5474 | 10.5 | 5.2 | 4836.5 |
+| ff_hot | 1e-5 | trapezoidal | Sparse | 2009 | 5525 | 17.6 | 8.8 | 3089.0 |
+| ff_hot | 1e-5 | trapezoidal | KLU | 2009 | 5525 | 10.6 | 5.3 | 3089.0 |
+| ff_hot | 1e-3 | trapezoidal | Sparse | 2009 | 5409 | 17.2 | 8.6 | 3087.6 |
+| ff_hot | 1e-3 | trapezoidal | KLU | 2009 | 5409 | 9.1 | 4.6 | 3087.6 |
+| ff_hot | 1e-3 | gear | Sparse | 2009 | 5473 | 17.7 | 8.8 | 3088.3 |
+| ff_hot | 1e-3 | gear | KLU | 2009 | 5473 | 10.0 | 5.0 | 3088.3 |
+
+The responsivity of the carrier runs, the mean over their last five periods, shows that the carrier was on, and it moves by less than 0.1 % with the tolerance and the method.
+
+KLU gave the same timepoints and iterations as Sparse and took 36 % to 47 % less CPU time. At reltol 1e-5 the stand-in took 1.7 times the timepoints and 1.9 times the iterations of 1e-3, and about 400 of its timepoints were rejected. ngspice's default vntol of 1 µV at reltol 1e-3 changed neither the timepoints nor the CPU time beyond the spread of the passes, and the decisions at tt were wrong there too. In the carrier run the 1 ns step bound sets the timepoints at every tolerance, at 2.7 iterations a timepoint. The earlier estimates of about 1 s a period at 1e-3 and 3 s a period at 1e-5 hold for KLU at 1e-3 and for Sparse at 1e-5, and the carrier's 7 ms a timepoint lies between KLU (4.6 ms to 5.3 ms) and Sparse (8.6 ms to 9.3 ms).
+
+At reltol 1e-5 the latch decided right in every period at both corners, and `q` swung 1.23 V at tt and 1.21 V at ff_hot. At 1e-3 with trapezoidal integration it was right at ff_hot, but at tt it never set `q` with KLU and set it in the wrong periods with Sparse, so only the periods that expect a low `q` count as right. With `method=gear` at 1e-3 the latch was right at both corners. An earlier form of the stand-in, with a NAND latch on the outputs whose state loaded the two sides unequally, decided wrong with gear at tt, and with Sparse ngspice stopped there with "Timestep too small". That form is not kept. The latch must resolve a few millivolts while its inner nodes fall by 1.2 V within about a nanosecond, and at 1e-3 the truncation error is of that size. A clocked bench must therefore run at 1e-5, or hold its decisions against a run at 1e-5, and the open list keeps that as `todo:review-clocked-tolerance`.
+
+The cases are reproduced from the top folder by `signoff sim runs/clocked_standin.toml standin --corner tt --out build/study/standin_tt` and then `runs/clocked_cost.sh build/study/standin_tt/spec/standin/tt build/study/standin_tt_cost 1`, and the same with `ff_hot`. The script exits with status 1 where a stand-in case decides wrong, which the tt cases at 1e-3 with trapezoidal integration do.
+
+## CI run at 87380d4
+
+`.ci/run` on a clean clone at 87380d4 with an empty HOME, on a machine with 8 cores that also ran the stand-in study of the section above. The verdict was SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passed, and the open rows as listed in `signoff/pending`.
+
+| step | wall | CPU |
+|---|---|---|
+| `make test` (tables 63 s, sizing 102 s, layout, 323 tests and 5 listed misses in 57 s) | 226 s | 22.9 min |
+| `make` | 0 s | 0 min |
+| `signoff run` (drc 16 s, lvs 1 s, pex 4 s, spec 63 s, faults 114 s) | 178 s | 10.4 min |
+| whole | 6.8 min | 33.4 min |
+
+The test files took 56.1 s (guard_ring.test), 23.6 s (gmid.test), 15.4 s (link.test), 12.2 s (detector.test) and under 4 s each for the rest, side by side. `load_halved` failed the responsivity_model row at every corner, by -45.5 % (ff_hot) to -50.2 % (ss_cold). The same patch in a copy of that clone, run by hand, took 5 s to rebuild the layout and 67 s of wall time and 5.1 CPU minutes to extract it and run the rx bench at five corners with `signoff sim`, and gave -49.2 % at tt. `signoff run --only faults` on the same clone took 224 s and 9.5 CPU minutes, because it runs the spec check once more without the fault.
+
+A separate `make test` on built tables and sizing, in the work tree of 87380d4, took 67 s of wall time and 5.8 CPU minutes for the test files alone, of which the guard ring tests took about 4. The gm/ID tables and the sizing therefore take about 17 of `make test`'s 22.9 CPU minutes and are now the largest steps. The rx bench costs about 1 CPU minute a corner.
