@@ -56,7 +56,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A co-simulation at 245 MHz takes 18 minutes, and four of them with settling exceed the CI time limit on two cores.
      - breaks the CI time limit
      - The co-simulations run at 24.5 MHz. The rx bench prints the responsivity at 24.5 MHz (``responsivity_short_vpw``) beside the one at 2.45 GHz, and each issue records the measured CI time.
-     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores. The rx bench now holds one 2.45 GHz transient of 110 ns per corner under the KLU solver, which gave every figure of the two 500 ns transients of dbee75c within 0.011 % (Runs, sections Short carrier burst and Solver levers of the rx bench). The CI run at 87380d4 took 6.8 min of wall time and 33.4 CPU minutes on 8 cores, with the spec check at 63 s and the faults at 114 s, against 41.9 min and 148 CPU minutes at dbee75c (Runs, section CI run at 87380d4).
+     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores. The rx bench now holds one 2.45 GHz transient of 110 ns per corner under the KLU solver, which gave every figure of the two 500 ns transients of dbee75c within 0.011 % (Runs, sections Short carrier burst and Solver levers of the rx bench). The CI run at 87380d4 took 6.8 min of wall time and 33.4 CPU minutes on 8 cores, with the spec check at 63 s and the faults at 114 s, against 41.9 min and 148 CPU minutes at dbee75c (Runs, section CI runs at 87380d4 and 44ea073).
    * - R10
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows

@@ -217,7 +217,7 @@ The output settles with one main time constant, about 7 ns at ss_cold, where the
 | ff_cold | 6922.05 | 6921.66 | -0.006 % | 99.684 | 99.689 | +0.006 % | 0 | 0 | 0.0014 % |
 | ff_hot | 3081.83 | 3081.71 | -0.004 % | 99.646 | 99.652 | +0.006 % | 0 | 0 | 0.0011 % |
 
-Every figure lies within 0.1 % of the 500 ns form, and the carrier-off figure within its row. The output did not move from its operating point during the lead-in at any corner, so the carrier-off figure printed 0. The own row burst_settling holds `settling_pct` within ±0.05 %. The two 500 ns transients took 13.0 CPU minutes a corner in that run (64.8 CPU minutes for the five corners, on a machine loaded to about 10 runs on 8 cores), and the new bench takes about 1 CPU minute (next section).
+Every figure lies within 0.1 % of the 500 ns form, and the carrier-off figure within its row. The output did not move from its operating point during the lead-in at any corner of that run, so the carrier-off figure printed 0. The CI run at 44ea073 printed 0.001 V/W at ff_cold on its own extraction, as the 500 ns form had at ss_cold, and every other figure of the table to the digits shown. The own row burst_settling holds `settling_pct` within ±0.05 %. The two 500 ns transients took 13.0 CPU minutes a corner in that run (64.8 CPU minutes for the five corners, on a machine loaded to about 10 runs on 8 cores), and the new bench takes about 1 CPU minute (next section).
 
 ## Solver levers of the rx bench
 
@@ -296,7 +296,7 @@ At reltol 1e-5 the latch decided right in every period at both corners, and `q` 
 
 The cases are reproduced from the top folder by `signoff sim runs/clocked_standin.toml standin --corner tt --out build/study/standin_tt` and then `runs/clocked_cost.sh build/study/standin_tt/spec/standin/tt build/study/standin_tt_cost 1`, and the same with `ff_hot`. The script exits with status 1 where a stand-in case decides wrong, which the tt cases at 1e-3 with trapezoidal integration do.
 
-## CI run at 87380d4
+## CI runs at 87380d4 and 44ea073
 
 `.ci/run` on a clean clone at 87380d4 with an empty HOME, on a machine with 8 cores that also ran the stand-in study of the section above. The verdict was SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passed, and the open rows as listed in `signoff/pending`.
 
@@ -309,4 +309,6 @@ The cases are reproduced from the top folder by `signoff sim runs/clocked_standi
 
 The test files took 56.1 s (guard_ring.test), 23.6 s (gmid.test), 15.4 s (link.test), 12.2 s (detector.test) and under 4 s each for the rest, side by side. `load_halved` failed the responsivity_model row at every corner, by -45.5 % (ff_hot) to -50.2 % (ss_cold). The same patch in a copy of that clone, run by hand, took 5 s to rebuild the layout and 67 s of wall time and 5.1 CPU minutes to extract it and run the rx bench at five corners with `signoff sim`, and gave -49.2 % at tt. `signoff run --only faults` on the same clone took 224 s and 9.5 CPU minutes, because it runs the spec check once more without the fault.
 
-A separate `make test` on built tables and sizing, in the work tree of 87380d4, took 67 s of wall time and 5.8 CPU minutes for the test files alone, of which the guard ring tests took about 4. The gm/ID tables and the sizing therefore take about 17 of `make test`'s 22.9 CPU minutes and are now the largest steps. The rx bench costs about 1 CPU minute a corner.
+The same on a clean clone at 44ea073, which adds study decks, records and documents to 87380d4, on a machine with nothing else running, ended with the same verdict, gave the rx figures of the section Short carrier burst, and took 216 s and 21.4 CPU minutes for `make test`, 178 s and 9.7 CPU minutes for `signoff run` (spec 67 s, faults 110 s), and 6.6 min and 31.1 CPU minutes in all.
+
+A separate `make test` on built tables and sizing, in the work tree of 87380d4, took 67 s of wall time and 5.8 CPU minutes for the test files alone, of which the guard ring tests took about 4. Run alone on the clone at 44ea073, the gm/ID tables took 57 s and 6.6 CPU minutes and the sizing 99 s and 9.7 CPU minutes, so these two are now the largest steps. The rx bench costs about 1 CPU minute a corner.
