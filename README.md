@@ -105,7 +105,7 @@ The decks in `benches/` are run by signoff on the extracted cell at every corner
 | `rx`, through `benches/post.tcl` | `noise_uv`, `nep_pw`, `nep_10k_pw`, `nep_200k_pw`, `sensitivity_dbm` | ac and noise from 10 kHz to 200 kHz |
 | `rx`, through `benches/post.tcl` | `responsivity_error_pct` | the responsivity against the prediction in `design/sizing.csv` for `SIGNOFF_CORNER` |
 
-Responsivity is the rise of the mean of v(`ref`) − v(`det`) from the last 5 ns of the quiet lead-in to the last 40 ns of a burst of -40 dBm available power, divided by that power. The rise over the lead-in from the operating point, taken with the same step and tolerances, is `responsivity_off_vpw`, which the own row carrier_off holds within ±10 V/W. `settling_pct` is the rise over the burst's last 20 ns against the 20 ns before, as a share of the whole rise, and the own row burst_settling holds it within ±0.05 %. For a single time constant of up to 20 ns this keeps the mean within about 0.05 % of its settled value. The burst length was chosen from 500 ns bursts of the extracted cell at every corner, where the slowest corner (ss_cold) settled with a time constant of about 7 ns, and the 100 ns burst gave the figures of the 500 ns one within 0.02 % (Runs, section Short carrier burst). The transients run under the KLU solver, which halves their CPU time with the same figures, and the ac and noise runs under Sparse, because ngspice 45 has no `.noise` under KLU. For the noise figures the deck injects an AC test current into `det`, which gives the gain A(f) from `det` to the output, and runs `.noise` on the output. Until the baseband chain exists the output is v(`det`) − v(`ref`). The post script reads both spectra and the responsivity from the run folder and computes NEP(f) = √S_out(f) / (|A(f)|·R_v). `nep_pw` is its power average over 10 kHz to 200 kHz, and `sensitivity_dbm` follows from it with a 200 kHz bandwidth and an SNR_min of 11 dB. The script fails on a missing file, a line that does not parse, spectra on different frequencies, data that do not cover the band, and a responsivity that is not positive.
+Responsivity is the rise of the mean of v(`ref`) − v(`det`) from the last 5 ns of the quiet lead-in to the last 40 ns of a burst of -40 dBm available power, divided by that power. The rise over the lead-in from the operating point, taken with the same step and tolerances, is `responsivity_off_vpw`, which the own row carrier_off holds within ±10 V/W. `settling_pct` is the rise over the burst's last 20 ns against the 20 ns before, as a share of the whole rise, and the own row burst_settling holds it within ±0.05 %. For a single time constant of up to 20 ns this keeps the mean within about 0.05 % of its settled value. The burst length was chosen from 500 ns bursts of the extracted cell at every corner, where the slowest corner (ss_cold) settled with a time constant of about 7 ns, and the 100 ns burst gave the figures of the 500 ns one within 0.02 % (Runs, section Short carrier burst). The transients run under the KLU solver, which halved their CPU time with the same figures at tt and ff_hot (Runs, section Solver levers of the rx bench), and the ac and noise runs under Sparse, because ngspice 45 has no `.noise` under KLU. For the noise figures the deck injects an AC test current into `det`, which gives the gain A(f) from `det` to the output, and runs `.noise` on the output. Until the baseband chain exists the output is v(`det`) − v(`ref`). The post script reads both spectra and the responsivity from the run folder and computes NEP(f) = √S_out(f) / (|A(f)|·R_v). `nep_pw` is its power average over 10 kHz to 200 kHz, and `sensitivity_dbm` follows from it with a 200 kHz bandwidth and an SNR_min of 11 dB. The script fails on a missing file, a line that does not parse, spectra on different frequencies, data that do not cover the band, and a responsivity that is not positive.
 
 ## Sign-off
 

@@ -195,7 +195,7 @@ A second sizing ran on the same machine during `make test`, so that step's times
 
 ## Short carrier burst
 
-The rx bench holds one 2.45 GHz transient per corner: 10 ns without a carrier, then a 100 ns burst whose mean over its last 40 ns gives the responsivity. Until dbee75c it held two 500 ns transients, one with and one without the carrier, each averaged over its last 200 ns. Both forms were run on the cell extracted with wire resistance, from the layout of the sizing at dbee75c, in the work tree of 87380d4. `rx_burst.sp` holds the 500 ns forms of dbee75c and prints the mean of every shorter burst from the same run, and `signoff sim rx_burst.toml burst` ran it at every corner. `signoff sim signoff/wakeup_fe.toml rx` ran the new bench, with the KLU solver of the next section.
+The rx bench holds one 2.45 GHz transient per corner: 10 ns without a carrier, then a 100 ns burst whose mean over its last 40 ns gives the responsivity. Until dbee75c it held two 500 ns transients, one with and one without the carrier, each averaged over its last 200 ns. Both forms were run on the cell extracted with wire resistance, from the layout of the sizing at dbee75c, in the work tree of 87380d4. `rx_burst.sp` holds the 500 ns forms of dbee75c and prints the mean of every shorter burst from the same run, and `signoff sim runs/rx_burst.toml burst` ran it at every corner. `signoff sim signoff/wakeup_fe.toml rx` ran the new bench, with the KLU solver of the next section.
 
 The mean over the last 40 ns of a burst of each length, against the 500 ns form:
 
@@ -252,7 +252,7 @@ KLU gave every figure to the six digits that the bench prints and halved the tra
 
 `clocked_standin.sp` hangs a sampled latch on `det` and `ref` of the extracted cell, as a stand-in for the clocked benches to come. Two transmission gates (sg13_lv_nmos 1 µm and sg13_lv_pmos 2 µm wide, both 0.13 µm long) sample the nets onto two `cap_cmim` capacitors of 8 µm × 8 µm (about 97 fF) in the first half of each 800 kHz period. A StrongARM latch of 11 devices reads the capacitors 5 ns after they are released, and two inverters buffer its outputs, 19 MOS devices in all. The clock phases are pulse sources with 1 ns edges, and the RF inputs are terminated as in the rx bench with its sources at zero amplitude. A bench current of 50 nA into `det`, reversed every period, plants +2.3 mV and -2.9 mV between the capacitors at tt (+1.2 mV and -2.4 mV at ff_hot), so the latch output `q` must alternate. The deck runs ten periods (12.5 µs) after the operating point, with the time step bounded at 10 ns.
 
-`signoff sim clocked_standin.toml standin` extracted the cell with wire resistance, from the same layout as the sections above, at tt and ff_hot. With the stand-in the circuit has 663 equations. `clocked_cost.sh` ran the deck that signoff wrote again with only its `.options` line changed, and 2 µs of the rx bench's short form on the same extraction (24.5 MHz at -40 dBm, `tran 500p 2u 0 1n`). Each case was one ngspice process with one thread, and each ran three times on the shared machine (load average 5.9 to 15.8 on 8 cores). Timepoints and iterations were the same in every pass. The times are the transient's own time as ngspice's `rusage` reports it, as the median of the three passes. Each process's user time was within 0.5 s of its wall time, so they stand for CPU time, and the passes differed by up to 30 %.
+`signoff sim runs/clocked_standin.toml standin` extracted the cell with wire resistance, from the same layout as the sections above, at tt and ff_hot. With the stand-in the circuit has 663 equations. `clocked_cost.sh` ran the deck that signoff wrote again with only its `.options` line changed, and 2 µs of the rx bench's short form on the same extraction (24.5 MHz at -40 dBm, `tran 500p 2u 0 1n`). Each case was one ngspice process with one thread, and each ran three times on the shared machine (load average 5.9 to 15.8 on 8 cores). Timepoints and iterations were the same in every pass. The times are the transient's own time as ngspice's `rusage` reports it, as the median of the three passes. Each process's user time was within 0.5 s of its wall time, so they stand for CPU time, and the passes differed by up to 30 %.
 
 Stand-in, ten periods:
 
