@@ -325,13 +325,13 @@ foreach {name options message} [list \
     real_gain [list -gainLines [lreplace $flatGain 0 0 " 1.0000000000e+04  1.0 "]] \
         {post.tcl: rx_gain.dat line 1 has 2 fields, not 3} \
     missing_row [list -noiseLines [lrange $flatNoise 0 end-1]] \
-        {post.tcl: rx_gain.dat has 96 rows and rx_noise.dat 95} \
-    shifted [list -noiseLines [lreplace $flatNoise 1 1 " 1.2100000000e+04  1.0e-7 "]] \
-        {post.tcl: gain at 12000.0 Hz sits beside noise at 12100.0 Hz} \
+        {post.tcl: rx_gain.dat has 201 rows and rx_noise.dat 200} \
+    shifted [list -noiseLines [lreplace $flatNoise 50 50 " 1.0100000000e+04  1.0e-7 "]] \
+        {post.tcl: gain at 10000.0 Hz sits beside noise at 10100.0 Hz} \
     zero_gain {-gainReal 0 -gainImaginary 0} \
-        {post.tcl: gain is zero at 10000.0 Hz} \
+        {post.tcl: gain is zero at 1000.0 Hz} \
     narrow_band {-high 190e3} \
-        {post.tcl: data from 10000.0 Hz to 190000.0 Hz do not cover 10000.0 Hz to 200000.0 Hz} \
+        {post.tcl: data from 1000.0 Hz to 190000.0 Hz do not cover 10000.0 Hz to 200000.0 Hz} \
     empty_noise {-noiseLines {{}}} \
         {post.tcl: rx_noise.dat holds 0 rows} \
 ] {
@@ -346,6 +346,147 @@ foreach file {run.log rx_gain.dat rx_noise.dat} {
         file delete [file join $folder $file]
         post $folder
     } -returnCodes error -result "post.tcl: no $file in [file join $work missing_$file]"
+}
+
+# band limit: -3 dB against the gain at 10 kHz, |A(f)|^2 = |A(10 kHz)|^2 / 2
+proc band_of_poles {pole count} {
+    set x0 [expr {10e3 / $pole}]
+    return [expr {$pole * sqrt(2 ** (1.0 / $count) * (1 + $x0 ** 2) - 1)}]
+}
+
+# second order with Q = 1.5, peaked by 4 dB, against the falling root of
+# u^2 + (1/Q^2 - 2) u + 1 - 2 D0 = 0, u = (f / f0)^2, D0 the denominator at 10 kHz
+proc peaked {pole quality frequency} {
+    set x [expr {double($frequency) / $pole}]
+    set real [expr {1 - $x ** 2}]
+    set imaginary [expr {$x / $quality}]
+    set denominator [expr {$real ** 2 + $imaginary ** 2}]
+    return [list [expr {$real / $denominator}] [expr {-$imaginary / $denominator}]]
+}
+
+proc band_of_peak {pole quality} {
+    set x0 [expr {10e3 / $pole}]
+    set d0 [expr {(1 - $x0 ** 2) ** 2 + ($x0 / $quality) ** 2}]
+    set b [expr {1 / $quality ** 2 - 2}]
+    set u [expr {(-$b + sqrt($b ** 2 - 4 * (1 - 2 * $d0))) / 2}]
+    return [expr {$pole * sqrt($u)}]
+}
+
+# one pole at 500 kHz times a dip of the given depth around 120 kHz
+proc dipped {depth frequency} {
+    lassign [poles 500e3 1 $frequency] real imaginary
+    set distance [expr {log10($frequency / 120e3) / 0.05}]
+    set factor [expr {1 - $depth * exp(-$distance * $distance)}]
+    return [list [expr {$real * $factor}] [expr {$imaginary * $factor}]]
+}
+
+test link-post-band-one-pole {one pole at 500 kHz is 3 dB down from 10 kHz at 500.2 kHz} -body {
+    set band [dict get [post [synthetic band_one]] band_khz]
+    list [format %.1f [expr {[band_of_poles 500e3 1] / 1e3}]] [close_to $band [expr {[band_of_poles 500e3 1] / 1e3}] 1e-3]
+} -result {500.2 1}
+
+test link-post-band-four-poles {four poles at 1 MHz, like the chain, are 3 dB down at 435 kHz} -body {
+    set band [dict get [post [synthetic band_four -response {poles 1e6 4}]] band_khz]
+    list [format %.0f [expr {[band_of_poles 1e6 4] / 1e3}]] [close_to $band [expr {[band_of_poles 1e6 4] / 1e3}] 1e-3]
+} -result {435 1}
+
+test link-post-band-peaked {a gain that peaks before it falls is taken where it falls, not at the peak} -body {
+    set band [dict get [post [synthetic band_peaked -response {peaked 400e3 1.5}]] band_khz]
+    list [format %.1f [expr {[band_of_peak 400e3 1.5] / 1e3}]] [close_to $band [expr {[band_of_peak 400e3 1.5] / 1e3}] 1e-3]
+} -result {571.9 1}
+
+# the first crossing is taken; a dip that stays within 3 dB is passed over
+test link-post-band-first-crossing {a dip of 4.7 dB at 120 kHz sets the band, one of 2.7 dB does not} -body {
+    set deep [dict get [post [synthetic band_deep -response {dipped 0.4}]] band_khz]
+    set shallow [dict get [post [synthetic band_shallow -response {dipped 0.25}]] band_khz]
+    list [expr {$deep > 100 && $deep < 120}] [close_to $shallow [expr {[band_of_poles 500e3 1] / 1e3}] 1e-3]
+} -result {1 1}
+
+# ends of the search: the sweep's last row just past the band, and 1 kHz for sigma
+test link-post-band-last-row {a sweep that ends at 501 kHz, just past the band, still finds it} -body {
+    set band [dict get [post [synthetic band_last -high 501e3]] band_khz]
+    close_to $band [expr {[band_of_poles 500e3 1] / 1e3}] 1e-3
+} -result 1
+
+test link-post-sigma-first-row {a sweep that starts at 1 kHz gives sigma} -body {
+    dict exists [post [synthetic sigma_first -low 1e3]] sigma_uv
+} -result 1
+
+foreach {name options message} [list \
+    band_short {-high 500e3} \
+        {post.tcl: gain stays within 3 dB of its value at 10000.0 Hz up to 500000.0 Hz, the end of the sweep} \
+    band_flat {-response {poles 1e12 1}} \
+        {post.tcl: gain stays within 3 dB of its value at 10000.0 Hz up to 10000000.0 Hz, the end of the sweep} \
+    band_truncated {-high 300e3} \
+        {post.tcl: gain stays within 3 dB of its value at 10000.0 Hz up to 300000.0 Hz, the end of the sweep} \
+    sigma_late {-low 1001} \
+        {post.tcl: data from 1001.0 Hz to 10000000.0 Hz do not cover 1000.0 Hz to *} \
+    inverted {-gainReal -1.0} \
+        {post.tcl: gain from det - ref to outp - outn has the real part -0.9996* at 10000.0 Hz, where it must be positive} \
+] {
+    test link-post-fails-$name "post script fails on $name" -body {
+        post [synthetic bad_$name {*}$options]
+    } -returnCodes error -match glob -result $message
+}
+
+# noise referred to det from 1 kHz to the band limit; the synthetic output noise is the shape times
+# the response, so the referred density is the shape over the constant gain
+test link-post-sigma-flat {flat 100 nV/rtHz at det over 1 kHz to 500.2 kHz is 70.65 uV} -body {
+    set hand [expr {1e-7 * sqrt([band_of_poles 500e3 1] - 1e3) * 1e6}]
+    list [format %.2f $hand] [close_to [dict get [post [synthetic sigma_flat]] sigma_uv] $hand 1e-3]
+} -result {70.65 1}
+
+test link-post-sigma-flicker {1e-14 (10 kHz / f) V^2/Hz at det gives sqrt(1e-10 ln(500.2))} -body {
+    set hand [expr {sqrt(1e-10 * log([band_of_poles 500e3 1] / 1e3)) * 1e6}]
+    list [format %.2f $hand] [close_to [dict get [post [synthetic sigma_flicker -shape flicker]] sigma_uv] $hand 1e-3]
+} -result {24.93 1}
+
+test link-post-sigma-gain {a gain of 2 from det to the output halves sigma} -body {
+    set figures [post [synthetic sigma_gain -gainReal 1.2 -gainImaginary -1.6]]
+    close_to [dict get $figures sigma_uv] [expr {1e-7 * sqrt([band_of_poles 500e3 1] - 1e3) * 1e6 / 2}] 1e-3
+} -result 1
+
+# step s = R_v * 100 nW against sigma
+test link-post-step {2 kV/W gives a 200 uV step, 2.831 sigma of the flat case} -body {
+    set figures [post [synthetic step_flat]]
+    set hand [expr {200e-6 / (1e-7 * sqrt([band_of_poles 500e3 1] - 1e3))}]
+    list [dict get $figures step_uv] [format %.3f $hand] [close_to [dict get $figures s_sigma] $hand 1e-3]
+} -result {200 2.831 1}
+
+test link-post-step-doubled {twice the responsivity doubles the step and s/sigma, and keeps sigma} -body {
+    set single [post [synthetic step_single]]
+    set double [post [synthetic step_double -responsivity 4000]]
+    list [dict get $double step_uv] [close_to [dict get $double s_sigma] [expr {2 * [dict get $single s_sigma]}] 1e-5] \
+        [close_to [dict get $double sigma_uv] [dict get $single sigma_uv] 1e-5]
+} -result {400 1 1}
+
+# the null of the chain output, just inside and just past its limit
+proc null_log {null} {
+    return "responsivity_vpw = 2000\nnull_mv = $null\n"
+}
+foreach {name null} {inside 0.0999 inside_negative -0.0999} {
+    test link-post-null-$name "a null of $null mV is taken" -body {
+        dict exists [post [synthetic null_$name -runLog [null_log $null]]] nep_pw
+    } -result 1
+}
+
+foreach {name options message} [list \
+    null_over [list -runLog [null_log 0.1001]] \
+        {post.tcl: outp - outn is 0.1001 mV at the operating point, more than the null's 0.1 mV} \
+    null_under [list -runLog [null_log -0.1001]] \
+        {post.tcl: outp - outn is -0.1001 mV at the operating point, more than the null's 0.1 mV} \
+    no_null [list -runLog "responsivity_vpw = 2000\n"] \
+        {post.tcl: expected one line 'null_mv = number' in run.log, found 0} \
+    garbled_null [list -runLog [null_log 2e-06x]] \
+        {post.tcl: null_mv is not a number: 2e-06x} \
+    garbled_gain_band [list -gainLines [lreplace $flatGain 150 150 " 1.0000000000e+06  1.0x  0.0 "]] \
+        {post.tcl: rx_gain.dat line 151 field is not a number: 1.0x} \
+    garbled_noise_band [list -noiseLines [lreplace $flatNoise 180 180 " 3.9810717055e+06  nan "]] \
+        {post.tcl: rx_noise.dat line 181 field is not a number: nan} \
+] {
+    test link-post-fails-$name "post script fails on $name" -body {
+        post [synthetic bad_$name {*}$options]
+    } -returnCodes error -result $message
 }
 
 test link-post-no-folder {post script without a folder or SIGNOFF_DIR} -body {
@@ -375,7 +516,7 @@ if {[catch {
 # load is the transimpedance from the pair's drains (dp, under the cascode) to det
 set step 5e-3
 set squareNetlist [join [list {*}$typical \
-    "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe" \
+    "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn 0 wakeup_fe" \
     "rsp sp rfp 50" "vsp sp mid dc 0 ac 0" "vsn mid sn dc 0 ac 0" "rsn sn rfn 50" \
     "iinj 0 xdut.dp dc 0 ac 1u" \
     "edrain drain 0 xdut.dp 0 1" "egate gate 0 xdut.vg 0 1" \
@@ -405,15 +546,87 @@ set squareControl {
     echo "gate_peak = $&gate_peak"
 }
 
-# ngspice's own integral of the output noise, with the gain from det to the output near 1
+proc rows {folder name} {
+    set rows {}
+    foreach line [split [string trim [read_text [file join $folder $name]]] \n] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    return $rows
+}
+
+# trapezoids of a power density over the rows up to a frequency
+proc trapezoid {frequencies powers top} {
+    set sum 0.0
+    foreach f1 [lrange $frequencies 0 end-1] f2 [lrange $frequencies 1 end] \
+            p1 [lrange $powers 0 end-1] p2 [lrange $powers 1 end] {
+        if {$f1 >= $top} break
+        if {$f2 > $top} {
+            set p2 [expr {$p1 + ($p2 - $p1) * ($top - $f1) / ($f2 - $f1)}]
+            set f2 $top
+        }
+        set sum [expr {$sum + ($p1 + $p2) / 2 * ($f2 - $f1)}]
+    }
+    return $sum
+}
+
+# the post script's figures against ngspice's own integral and plain trapezoids of the bench's files
 test link-rx-bench-tt {rx bench and post script on the schematic at tt} -body {
     if {$rxError ne ""} { error $rxError }
-    set integrated [expr {[dict get $rxValues noise_uv] * 1e-6 / sqrt(190e3) \
-        / [dict get $rxValues responsivity_vpw] * 1e12}]
+    set frequencies {}
+    set output {}
+    set referred {}
+    set gain10k ""
+    foreach gain [rows $rxFolder rx_gain.dat] noise [rows $rxFolder rx_noise.dat] {
+        lassign $gain frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {abs($frequency / 10e3 - 1) < 1e-9} {
+            set gain10k [expr {20 * log10($magnitude)}]
+        }
+        lappend frequencies $frequency
+        lappend output [expr {[lindex $noise 1] ** 2}]
+        lappend referred [expr {([lindex $noise 1] / $magnitude) ** 2}]
+    }
+    set whole [expr {sqrt([trapezoid $frequencies $output 10e6]) * 1e3}]
+    set band [expr {[dict get $rxFigures band_khz] * 1e3}]
+    set sigma [expr {sqrt([trapezoid $frequencies $referred $band] - [trapezoid $frequencies $referred 1e3]) * 1e6}]
+    set stepUv [expr {[dict get $rxValues responsivity_vpw] * 100e-9 * 1e6}]
+    puts [format "rx bench at tt: chain gain %.2f dB, band %.1f kHz, sigma %.2f uV (trapezoids %.2f uV),\
+        step %.1f uV, s/sigma %.3f; output noise %.2f mV (trapezoids %.2f mV); null %.2g mV" \
+        [dict get $rxValues chain_gain_db] [dict get $rxFigures band_khz] [dict get $rxFigures sigma_uv] $sigma \
+        [dict get $rxFigures step_uv] [dict get $rxFigures s_sigma] [dict get $rxValues output_noise_mv] $whole \
+        [dict get $rxValues null_mv]]
     list [expr {[dict get $rxValues responsivity_vpw] > 1000}] \
-        [close_to [dict get $rxFigures nep_pw] $integrated 0.01] \
+        [expr {abs([dict get $rxValues chain_gain_db] - $gain10k) < 0.01}] \
+        [close_to [dict get $rxValues output_noise_mv] $whole 0.01] \
+        [close_to [dict get $rxFigures sigma_uv] $sigma 0.01] \
+        [close_to [dict get $rxFigures step_uv] $stepUv 1e-5] \
+        [close_to [dict get $rxFigures s_sigma] [expr {$stepUv / $sigma}] 0.01] \
         [close_to [dict get $rxFigures sensitivity_dbm] \
             [wake::link::sensitivity [expr {[dict get $rxFigures nep_pw] * 1e-12}] 200e3 11] 1e-5]
+} -result {1 1 1 1 1 1 1}
+
+# 10 nA planted into ref, 0.5 mV at the load like the largest offset of the extracted detector,
+# must be nulled by as much current into det, because the two loads are equal; the chain's gain
+# at the null is that of the bench at tt
+proc without_transients {control} {
+    set kept {}
+    foreach paragraph [split [string map [list \n\n \x01] $control] \x01] {
+        if {![regexp -line {^tran } $paragraph]} {
+            lappend kept $paragraph
+        }
+    }
+    return [join $kept \n\n]
+}
+test link-rx-null-planted {the null search takes up 10 nA planted into ref at tt} -body {
+    if {$rxError ne ""} { error $rxError }
+    set values [wake::ngspice::run [file join $work null_tt] \
+        [join [list {*}$typical $rxNetlist "iplant 0 xdut.ref dc 10n"] \n] [without_transients $rxControl] \
+        -title "null search with 10 nA into ref at tt"]
+    puts [format "null at tt with 10 nA into ref: %.3g mV, %.4f nA into det, chain gain %.3f dB against %.3f dB" \
+        [dict get $values null_mv] [dict get $values null_na] [dict get $values chain_gain_db] \
+        [dict get $rxValues chain_gain_db]]
+    list [expr {abs([dict get $values null_mv]) < 0.01}] [close_to [dict get $values null_na] 10 0.01] \
+        [expr {abs([dict get $values chain_gain_db] - [dict get $rxValues chain_gain_db]) < 0.05}]
 } -result {1 1 1}
 
 test link-square-law-rx-tt {square law with g_m2nd from an operating point against the rx bench at tt, within 10 %} -body {

@@ -122,4 +122,41 @@ test ngspice-parallel {runs share workers and each keeps its own result} -body {
     }
 } -result {0.5000 0.3333 0.2500 0.2000 0.1667}
 
+# a singular matrix in an operating point that gmin stepping then resolves
+proc stepping {lines} {
+    return [join [concat {{Note: Starting dynamic gmin stepping}} $lines [list "x = 1.5" $wake::ngspice::endMark]] \n]
+}
+
+test ngspice-singular-recovered {a singular matrix whose gmin stepping completes passes} -body {
+    wake::ngspice::check here 0 [stepping {{Warning: singular matrix:  check node x.l4a_1} {} {Note: Dynamic gmin stepping completed}}]
+} -result {x 1.5}
+
+test ngspice-singular-twice-recovered {two singular matrices before the stepping completes pass} -body {
+    wake::ngspice::check here 0 [stepping {{Warning: singular matrix:  check node a} {Warning: singular matrix:  check node b} {Note: Dynamic gmin stepping completed}}]
+} -result {x 1.5}
+
+test ngspice-singular-stepping-failed {a singular matrix whose every stepping fails fails} -body {
+    wake::ngspice::check here 0 [stepping {{Warning: singular matrix:  check node x.l4a_1} {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping} {Warning: True gmin stepping failed} {Note: Starting source stepping}
+        {Warning: source stepping failed}}]
+} -returnCodes error -result {ngspice failed in here: Warning: singular matrix:  check node x.l4a_1}
+
+test ngspice-singular-source-stepping {a singular matrix that only source stepping resolves passes} -body {
+    wake::ngspice::check here 0 [stepping {{Warning: singular matrix:  check node x.l4a_1} {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping} {Warning: True gmin stepping failed} {Note: Starting source stepping}
+        {Note: Source stepping completed}}]
+} -result {x 1.5}
+
+test ngspice-stepping-failed-alone {a failed gmin stepping that nothing resolves fails} -body {
+    wake::ngspice::check here 0 [join [list {Warning: Dynamic gmin stepping failed} "x = 1.5" $wake::ngspice::endMark] \n]
+} -returnCodes error -result {ngspice failed in here: Warning: Dynamic gmin stepping failed}
+
+test ngspice-singular-alone {a singular matrix that no stepping follows fails} -body {
+    wake::ngspice::check here 0 [join [list {Warning: singular matrix:  check node x} "x = 1.5" $wake::ngspice::endMark] \n]
+} -returnCodes error -result {ngspice failed in here: Warning: singular matrix:  check node x}
+
+test ngspice-singular-error-first {a singular matrix followed by an error before any stepping completes fails} -body {
+    wake::ngspice::check here 0 [stepping {{Warning: singular matrix:  check node x} {Error: iteration limit reached} {Note: Dynamic gmin stepping completed}}]
+} -returnCodes error -result {ngspice failed in here: Warning: singular matrix:  check node x}
+
 cleanupTests

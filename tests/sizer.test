@@ -7,11 +7,11 @@ package require wake
 set work [file join $root build sizer_tests]
 file delete -force $work
 file mkdir $work
-set cases [file join $root tests cases sizer]
+set cases [file join $root tests cases sizing]
 set builtTables $wake::gmid::tables
 set allCorners {tt ss_cold ss_hot ff_cold ff_hot}
 
-# every corner with the same figures, changed where named
+# every corner with the same detector figures, changed where named
 proc corner_figures {changes} {
     set figures {}
     foreach corner $::allCorners {
@@ -24,21 +24,33 @@ proc corner_figures {changes} {
     return $figures
 }
 
-# nep is one figure for every corner or one for each, in the order of allCorners
-proc candidate {name det nep {refused {}}} {
-    if {[llength $nep] == 1} {
-        set nep [lrepeat [llength $::allCorners] $nep]
+# A receiver of a current at ff_hot and an s/sigma at tt, with a chain that holds its limits
+# unless changed. The other corners take 0.6 of the s/sigma. Its refusals are the chain's and
+# those given for the detector.
+proc receiver {name current ratio {changes {}} {detectorRefusals {}}} {
+    set figures {}
+    foreach corner $::allCorners {
+        set values [dict create idd_ua [expr {$current * 0.6}] s_sigma [expr {$ratio * 0.6}] \
+            chain_gain_db 65 chain_headroom_mv 40 band_khz 300 det_tau_ns 10 first_tau_ns 20 chain_noise_v2 1e-10 \
+            detector_noise_v2 1e-9]
+        if {$corner eq "tt"} {
+            dict set values s_sigma $ratio
+        }
+        if {$corner eq "ff_hot"} {
+            dict set values idd_ua $current
+        }
+        if {[dict exists $changes $corner]} {
+            set values [dict merge $values [dict get $changes $corner]]
+        }
+        dict set figures $corner $values
     }
-    set changes {}
-    foreach corner $::allCorners value $nep {
-        dict set changes $corner nep_pw $value
-    }
-    dict set changes ff_hot det_ua $det
-    return [dict create point [dict create name $name] figures [corner_figures $changes] refusals $refused]
+    return [dict create detector [dict create name $name] chain [dict create name $name] figures $figures \
+        refusals [concat $detectorRefusals [wake::chain::refusals $figures]]]
 }
 
-proc chosen {candidates} {
-    return [dict get [wake::sizer::choose $candidates] point name]
+proc chosen {receivers {ceiling ""}} {
+    set choice [wake::sizer::choose $receivers $ceiling]
+    return [list [dict get $choice receiver detector name] [dict get $choice rule]]
 }
 
 # worst of one figure, the worst value at the second corner and then at the third
@@ -66,25 +78,36 @@ test sizer-worst-of-tie {the first corner on a tie} -body {
     wake::sizer::worst_of {tt {nep_pw 20} ss_cold {nep_pw 20} ss_hot {nep_pw 19}} nep_pw
 } -result {tt 20}
 
+set worstNames {responsivity_vpw headroom_mv nep_pw idd_ua chain_gain_db chain_headroom_mv band_khz s_sigma chain_ua
+    det_tau_ns first_tau_ns}
+
 test sizer-worst-all {each figure's worst corner at once} -body {
     set figures {
-        tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35}
-        ss_cold {responsivity_vpw 2100 headroom_mv 60 nep_pw 25 idd_ua 30}
-        ff_hot {responsivity_vpw 2300 headroom_mv 20 nep_pw 22 idd_ua 38}
+        tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35 chain_gain_db 66 chain_headroom_mv 50
+            band_khz 310 s_sigma 5.7 chain_ua 6.5 det_tau_ns 9.9 first_tau_ns 22.3}
+        ss_cold {responsivity_vpw 2100 headroom_mv 60 nep_pw 25 idd_ua 30 chain_gain_db 61 chain_headroom_mv 70
+            band_khz 290 s_sigma 4.1 chain_ua 5.0 det_tau_ns 13.9 first_tau_ns 32.1}
+        ff_hot {responsivity_vpw 2300 headroom_mv 20 nep_pw 22 idd_ua 38 chain_gain_db 63 chain_headroom_mv 3
+            band_khz 540 s_sigma 4.4 chain_ua 11.7 det_tau_ns 7.0 first_tau_ns 15.5}
     }
     set worst [wake::sizer::worst $figures]
-    lmap name {responsivity_vpw headroom_mv nep_pw idd_ua} {dict get $worst $name}
-} -result {{ss_cold 2100} {ff_hot 20} {ss_cold 25} {ff_hot 38}}
+    list [lsort [dict keys $worst]] [lmap name $worstNames {dict get $worst $name}]
+} -result [list [lsort $worstNames] [list {ss_cold 2100} {ff_hot 20} {ss_cold 25} {ff_hot 38} {ss_cold 61} {ff_hot 3} \
+    {ss_cold 290} {ss_cold 4.1} {ff_hot 11.7} {ss_cold 13.9} {ss_cold 32.1}]]
 
 test sizer-worst-all-exchanged {ss_cold and ff_hot exchanged, so every worst corner moves} -body {
     set figures {
-        tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35}
-        ss_cold {responsivity_vpw 2300 headroom_mv 20 nep_pw 22 idd_ua 38}
-        ff_hot {responsivity_vpw 2100 headroom_mv 60 nep_pw 25 idd_ua 30}
+        tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35 chain_gain_db 66 chain_headroom_mv 50
+            band_khz 310 s_sigma 5.7 chain_ua 6.5 det_tau_ns 9.9 first_tau_ns 22.3}
+        ss_cold {responsivity_vpw 2300 headroom_mv 20 nep_pw 22 idd_ua 38 chain_gain_db 63 chain_headroom_mv 3
+            band_khz 540 s_sigma 4.4 chain_ua 11.7 det_tau_ns 7.0 first_tau_ns 15.5}
+        ff_hot {responsivity_vpw 2100 headroom_mv 60 nep_pw 25 idd_ua 30 chain_gain_db 61 chain_headroom_mv 70
+            band_khz 290 s_sigma 4.1 chain_ua 5.0 det_tau_ns 13.9 first_tau_ns 32.1}
     }
     set worst [wake::sizer::worst $figures]
-    lmap name {responsivity_vpw headroom_mv nep_pw idd_ua} {dict get $worst $name}
-} -result {{ff_hot 2100} {ss_cold 20} {ff_hot 25} {ss_cold 38}}
+    lmap name $worstNames {dict get $worst $name}
+} -result [list {ff_hot 2100} {ss_cold 20} {ff_hot 25} {ss_cold 38} {ff_hot 61} {ss_cold 3} {ff_hot 290} \
+    {ff_hot 4.1} {ss_cold 11.7} {ff_hot 13.9} {ff_hot 32.1}]
 
 foreach {name script message} {
     missing {wake::sizer::worst_of {tt {nep_pw 20} ss_cold {idd_ua 30}} nep_pw}
@@ -102,21 +125,25 @@ foreach {name script message} {
     all_missing {wake::sizer::worst {tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35}
         ss_cold {responsivity_vpw 2300 nep_pw 22 idd_ua 38}}}
         {corner ss_cold has no headroom_mv}
+    chain_missing {wake::sizer::worst {tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35}
+        ss_cold {responsivity_vpw 2300 headroom_mv 20 nep_pw 22 idd_ua 38}}}
+        {corner tt has no chain_gain_db}
+    first_tau_missing {wake::sizer::worst {tt {responsivity_vpw 2500 headroom_mv 40 nep_pw 20 idd_ua 35 chain_gain_db 66
+        chain_headroom_mv 50 band_khz 310 s_sigma 5.7 chain_ua 6.5 det_tau_ns 9.9}}}
+        {corner tt has no first_tau_ns}
 } {
     test sizer-worst-fails-$name "worst refuses $name figures" -body $script -returnCodes error -result $message
 }
 
-# refusals just past each limit and just inside it
+# the detector's refusals just past each limit and just inside it
 foreach {name changes expected} {
     none {} {}
     responsivity_under {ss_hot {responsivity_vpw 1999}} {{responsivity 1999 V/W at ss_hot}}
     responsivity_over {ss_hot {responsivity_vpw 2001}} {}
     headroom_under {ff_hot {headroom_mv -0.1}} {{headroom -0.1 mV at ff_hot}}
     headroom_over {ff_hot {headroom_mv 0.1}} {}
-    budget_over {ff_hot {det_ua 82.9}} {{detector and replica 165.8 uA at ff_hot, above 165.7 uA}}
-    budget_under {ff_hot {det_ua 82.8}} {}
-    current_over {ss_cold {idd_ua 47.6}} {{current 47.6 uA at ss_cold}}
-    current_under {ss_cold {idd_ua 47.4}} {}
+    budget_over {ff_hot {det_ua 93.9}} {{detector and replica 187.8 uA at ff_hot, above 187.7 uA}}
+    budget_under {ff_hot {det_ua 93.8}} {}
     gate_over {ff_cold {gate_f 4.34e-13}} {{gate capacitance 0.434 pF at ff_cold}}
     gate_under {ff_cold {gate_f 4.33e-13}} {}
     loss_over {ss_hot {carrier_loss_pct 1.51}} {{carrier loss 1.51 % at ss_hot}}
@@ -124,21 +151,21 @@ foreach {name changes expected} {
     responsivity_rounded {ss_hot {responsivity_vpw 1999.6}} {{responsivity 1999.6 V/W at ss_hot}}
     responsivity_close {ss_hot {responsivity_vpw 1999.996}} {{responsivity 1999.996 V/W at ss_hot}}
     headroom_rounded {ff_hot {headroom_mv -0.04}} {{headroom -0.04 mV at ff_hot}}
-    budget_rounded {ff_hot {det_ua 82.86}} {{detector and replica 165.72 uA at ff_hot, above 165.7 uA}}
-    current_rounded {ss_cold {idd_ua 47.54}} {{current 47.54 uA at ss_cold}}
+    budget_rounded {ff_hot {det_ua 93.86}} {{detector and replica 187.72 uA at ff_hot, above 187.7 uA}}
     gate_rounded {ff_cold {gate_f 4.3334e-13}} {{gate capacitance 0.43334 pF at ff_cold}}
     loss_rounded {ss_hot {carrier_loss_pct 1.501}} {{carrier loss 1.501 % at ss_hot}}
+    supply_current {ss_cold {idd_ua 60} ff_hot {idd_ua 190}} {}
     every_limit {
-        ss_cold {idd_ua 47.6} ss_hot {responsivity_vpw 1999 carrier_loss_pct 1.51} ff_cold {gate_f 4.34e-13}
-        ff_hot {headroom_mv -0.1 det_ua 82.9}
+        ss_hot {responsivity_vpw 1999 carrier_loss_pct 1.51} ff_cold {gate_f 4.34e-13}
+        ff_hot {headroom_mv -0.1 det_ua 93.9}
     } {
         {responsivity 1999 V/W at ss_hot} {headroom -0.1 mV at ff_hot}
-        {detector and replica 165.8 uA at ff_hot, above 165.7 uA} {current 47.6 uA at ss_cold}
+        {detector and replica 187.8 uA at ff_hot, above 187.7 uA}
         {carrier loss 1.51 % at ss_hot} {gate capacitance 0.434 pF at ff_cold}
     }
 } {
     test sizer-refusals-$name "refusals with $name" -body {
-        wake::sizer::refusals [corner_figures $changes]
+        wake::detector::refusals [corner_figures $changes]
     } -result [list {*}$expected]
 }
 
@@ -151,119 +178,210 @@ test sizer-past {a value is printed past its limit on either side} -body {
 test sizer-refusals-no-gate {a corner without its gate capacitance fails} -body {
     set figures [corner_figures {}]
     dict unset figures ff_cold gate_f
-    wake::sizer::refusals $figures
+    wake::detector::refusals $figures
 } -returnCodes error -match glob -result {*gate_f*}
 
 test sizer-refusals-no-ff_hot {figures without ff_hot fail} -body {
     set figures [corner_figures {}]
     dict unset figures ff_hot
-    wake::sizer::refusals $figures
+    wake::detector::refusals $figures
 } -returnCodes error -match glob -result {*ff_hot*}
 
-# choice by twice det_ua at ff_hot and the worst NEP
-proc front_names {candidates} {
-    lmap entry [wake::sizer::front $candidates] {
-        list [lindex $entry 0] [dict get [lindex $entry 3] point name]
+# limits of the choice, by hand: 200 uA less 12.3 uA for the blocks not yet sized, and
+# 2 x 3.5 / (1 - (1 - exp(-2 pi 1.1 kHz 120 us)) / 2) = 7 / 0.71816
+test sizer-budget {the current left for detector and chain at ff_hot} -body {
+    format %.3f [wake::sizer::budget]
+} -result 187.700
+
+test sizer-needed-ratio {s/sigma that both margins of 3.5 sigma need at tt} -body {
+    format %.4f [wake::sizer::needed_ratio]
+} -result 9.7471
+
+# the margins rule
+test sizer-choose-least-current {least current among those reaching the margins, in both orders} -body {
+    set less [receiver less 60 10]
+    set more [receiver more 80 12]
+    list [chosen [list $less $more]] [chosen [list $more $less]]
+} -result {{less margins} {less margins}}
+
+test sizer-choose-margins-edge {s/sigma 9.7472 at tt reaches the margins and 9.7470 does not} -body {
+    set at [receiver at 90 9.7472]
+    set under [receiver under 50 9.7470]
+    list [chosen [list $at $under]] [chosen [list $under $at]]
+} -result {{at margins} {at margins}}
+
+test sizer-choose-margins-tt {the margins are judged on s/sigma at tt, not at the worst corner} -body {
+    set cheap [receiver cheap 50 9.8 {ff_hot {s_sigma 3.0}}]
+    set even [receiver even 90 9.9 {ss_cold {s_sigma 9.9} ss_hot {s_sigma 9.9} ff_cold {s_sigma 9.9} ff_hot {s_sigma 9.9}}]
+    list [chosen [list $cheap $even]] [chosen [list $even $cheap]]
+} -result {{cheap margins} {cheap margins}}
+
+test sizer-choose-current-tie {equal current goes to the greater s/sigma, in both orders} -body {
+    set lower [receiver lower 70 9.8]
+    set higher [receiver higher 70 10.5]
+    list [chosen [list $lower $higher]] [chosen [list $higher $lower]]
+} -result {{higher margins} {higher margins}}
+
+# the knee: no receiver reaches the margins
+test sizer-choose-knee-edge {with a best of 8.0, s/sigma 7.2 lies within 10 % and 7.1999 does not} -body {
+    set best [receiver best 150 8.0]
+    set edge [receiver edge 100 7.2]
+    set under [receiver under 50 7.1999]
+    list [chosen [list $best $edge $under]] [chosen [list $under $edge $best]] \
+        [dict get [wake::sizer::choose [list $under $edge $best]] best]
+} -result {{edge knee} {edge knee} 8.0}
+
+test sizer-choose-knee-margins-under {s/sigma just under the margins falls to the knee} -body {
+    set under [receiver under 90 9.7470]
+    set cheap [receiver cheap 60 8.9]
+    list [chosen [list $under $cheap]] [chosen [list $cheap $under]]
+} -result {{cheap knee} {cheap knee}}
+
+test sizer-choose-knee-least-current {least current among those within the knee, in both orders} -body {
+    set less [receiver less 70 7.6]
+    set more [receiver more 90 7.9]
+    set best [receiver best 120 8.0]
+    list [chosen [list $less $more $best]] [chosen [list $best $more $less]]
+} -result {{less knee} {less knee}}
+
+test sizer-choose-ratio-tie {equal s/sigma at the knee goes to the lesser current, in both orders} -body {
+    set more [receiver more 90 7.5]
+    set less [receiver less 80 7.5]
+    list [chosen [list $more $less]] [chosen [list $less $more]]
+} -result {{less knee} {less knee}}
+
+# the budget, then a given ceiling
+test sizer-choose-budget {187.69 uA at ff_hot lies within the budget and 187.71 uA does not} -body {
+    set inside [receiver inside 187.69 6.0]
+    set outside [receiver outside 187.71 10.0]
+    list [chosen [list $inside $outside]] [chosen [list $outside $inside]]
+} -result {{inside knee} {inside knee}}
+
+test sizer-choose-ceiling {150 uA at ff_hot lies within a ceiling of 150 uA and 150.01 uA does not} -body {
+    set edge [receiver edge 150 6.0]
+    set over [receiver over 150.01 10.0]
+    list [chosen [list $edge $over] 150] [chosen [list $over $edge] 150] [chosen [list $edge $over]]
+} -result {{edge knee} {edge knee} {over margins}}
+
+test sizer-choose-ceiling-over-budget {a ceiling above the budget admits what the budget would not} -body {
+    chosen [list [receiver cheap 120 6.0] [receiver dear 190 10.0]] 195
+} -result {dear margins}
+
+test sizer-choose-refused {a receiver whose chain is refused is passed over, in both orders} -body {
+    set refused [receiver refused 60 11 {ss_hot {chain_gain_db 59.9}}]
+    set kept [receiver kept 90 10]
+    list [wake::chain::refusals [dict get $refused figures]] [chosen [list $refused $kept]] \
+        [chosen [list $kept $refused]]
+} -result {{{chain gain 59.90 dB at ss_hot}} {kept margins} {kept margins}}
+
+test sizer-choose-refused-first-tau {a receiver whose A1 outputs settle too slowly is passed over, in both orders} -body {
+    set refused [receiver refused 60 11 {ss_cold {first_tau_ns 35.01}}]
+    set kept [receiver kept 90 10]
+    list [dict get $refused refusals] [chosen [list $refused $kept]] [chosen [list $kept $refused]]
+} -result {{{A1 output time constant 35.01 ns at ss_cold}} {kept margins} {kept margins}}
+
+test sizer-choose-refused-detector {a receiver whose detector is refused is passed over, in both orders} -body {
+    set refused [receiver refused 60 11 {} {{headroom -0.1 mV at ff_hot}}]
+    set kept [receiver kept 90 10]
+    list [chosen [list $refused $kept]] [chosen [list $kept $refused]]
+} -result {{kept margins} {kept margins}}
+
+foreach {name receivers ceiling message} [list \
+    empty {} {} {no receiver holds every limit} \
+    all_refused [list [receiver first 60 10 {ss_hot {chain_gain_db 59.99}}] [receiver second 70 10 {} {{carrier loss 1.51 % at ss_hot}}]] {} \
+        {no receiver holds every limit} \
+    over_budget [list [receiver first 200 9] [receiver second 187.71 8]] {} \
+        {every receiver that holds every limit takes more than 187.7 uA at ff_hot, the least 187.71 uA} \
+    over_budget_exchanged [list [receiver second 187.71 8] [receiver first 200 9]] {} \
+        {every receiver that holds every limit takes more than 187.7 uA at ff_hot, the least 187.71 uA} \
+    over_ceiling [list [receiver first 160 9] [receiver second 150.01 8]] 150 \
+        {every receiver that holds every limit takes more than 150.0 uA at ff_hot, the least 150.01 uA} \
+    over_ceiling_exchanged [list [receiver second 150.01 8] [receiver first 160 9]] 150 \
+        {every receiver that holds every limit takes more than 150.0 uA at ff_hot, the least 150.01 uA} \
+] {
+    test sizer-choose-fails-$name "no choice among $name receivers" -body {
+        wake::sizer::choose $receivers $ceiling
+    } -returnCodes error -result $message
+}
+
+test sizer-choose-fails-no-ratio {a receiver without s/sigma at tt fails} -body {
+    set broken [receiver broken 60 10]
+    dict unset broken figures tt s_sigma
+    wake::sizer::choose [list [receiver kept 90 10] $broken]
+} -returnCodes error -match glob -result {*s_sigma*}
+
+# the front: best s/sigma at tt for each 10 uA at ff_hot, rising
+proc front_names {receivers} {
+    lmap entry [wake::sizer::front $receivers] {
+        list [lindex $entry 0] [dict get [lindex $entry 4] detector name]
     }
 }
 
-test sizer-front-least-in-bin {least worst NEP within a 10 uA bin of detector and replica current, in both orders} -body {
-    set low [candidate low 22 {40 50 45 40 41}]
-    set high [candidate high 24 {40 40 45 40 52}]
+test sizer-front-best-in-bin {greatest s/sigma within a 10 uA bin, in both orders} -body {
+    set low [receiver low 62 6.0]
+    set high [receiver high 68 6.4]
     list [front_names [list $low $high]] [front_names [list $high $low]]
-} -result {{{50 low}} {{50 low}}}
+} -result {{{70 high}} {{70 high}}}
 
-test sizer-front-dominated {a bin of more current with no lower NEP is left off} -body {
-    front_names [list [candidate first 15 40] [candidate second 25 40] [candidate third 35 39]]
-} -result {{30 first} {70 third}}
+test sizer-front-bin-edge {40 uA falls in the bin up to 40 uA and 40.01 uA in the next} -body {
+    front_names [list [receiver edge 40 4.0] [receiver next 40.01 4.5]]
+} -result {{40 edge} {50 next}}
 
-test sizer-front-limits {current refusals stay on the front, others leave it} -body {
-    front_names [list [candidate current 15 40 {{current 48.0 uA at ff_hot}}] \
-        [candidate budget 25 30 {{detector and replica 170.0 uA at ff_hot, above 165.7 uA}}] \
-        [candidate headroom 35 20 {{headroom -1.0 mV at ff_hot}}] \
-        [candidate loss 45 10 {{carrier loss 1.60 % at tt}}]]
-} -result {{30 current} {50 budget}}
+test sizer-front-dominated {a bin of more current with no greater s/sigma is left off, an equal one too} -body {
+    front_names [list [receiver first 35 5.0] [receiver lower 45 4.8] [receiver equal 55 5.0] [receiver third 65 5.2]]
+} -result {{40 first} {70 third}}
 
-test sizer-choose-least-current {least current among those reaching the goal, in both orders} -body {
-    set less [candidate less 30 17]
-    set more [candidate more 40 15]
-    list [chosen [list $less $more]] [chosen [list $more $less]]
-} -result {less less}
+test sizer-front-tie-in-bin {equal s/sigma within a bin keeps the first given} -body {
+    list [front_names [list [receiver one 61 6.0] [receiver two 69 6.0]]] \
+        [front_names [list [receiver two 69 6.0] [receiver one 61 6.0]]]
+} -result {{{70 one}} {{70 two}}}
 
-test sizer-choose-goal-edge {17.8 pW/rtHz reaches the goal and 17.81 does not} -body {
-    set inside [candidate inside 45 17.8]
-    set outside [candidate outside 10 17.81]
-    list [chosen [list $inside $outside]] [chosen [list $outside $inside]]
-} -result {inside inside}
+test sizer-front-refused {a refused receiver of greater s/sigma is left off the front, in both orders} -body {
+    set kept [receiver kept 62 6.0]
+    set refused [receiver refused 68 6.4 {ff_hot {det_tau_ns 15.01}}]
+    set detector [receiver detector 65 6.6 {} {{responsivity 1999 V/W at ss_hot}}]
+    list [front_names [list $kept $refused $detector]] [front_names [list $detector $refused $kept]]
+} -result {{{70 kept}} {{70 kept}}}
 
-test sizer-choose-goal-worst-corner {a candidate reaches the goal only at its worst corner} -body {
-    set cheap [candidate cheap 20 {15 15 15 15 19}]
-    set even [candidate even 35 17]
-    list [chosen [list $cheap $even]] [chosen [list $even $cheap]]
-} -result {even even}
+test sizer-front-worst {each entry carries its current, s/sigma at tt and worst corner} -body {
+    set entry [lindex [wake::sizer::front [list [receiver uneven 72.5 6.0 {ss_hot {s_sigma 2.5}}]]] 0]
+    lrange $entry 0 3
+} -result {80 72.5 6.0 {ss_hot 2.5}}
 
-test sizer-choose-current-tie {equal current goes to the lesser NEP} -body {
-    set higher [candidate higher 30 17]
-    set lower [candidate lower 30 16]
-    list [chosen [list $higher $lower]] [chosen [list $lower $higher]]
-} -result {lower lower}
-
-test sizer-choose-refused {a refused candidate is passed over} -body {
-    set refused [candidate refused 10 10 {{headroom -1.0 mV at ff_hot}}]
-    set kept [candidate kept 30 17]
-    list [chosen [list $refused $kept]] [chosen [list $kept $refused]]
-} -result {kept kept}
-
-test sizer-choose-least-nep {least worst NEP when none reaches the goal, in both orders} -body {
-    set noisy [candidate noisy 30 25]
-    set quiet [candidate quiet 45 20]
-    list [chosen [list $noisy $quiet]] [chosen [list $quiet $noisy]]
-} -result {quiet quiet}
-
-test sizer-choose-least-nep-worst-corner {the NEP compared is each candidate's worst} -body {
-    set uneven [candidate uneven 20 {18 18 18 18 30}]
-    set even [candidate even 45 22]
-    list [chosen [list $uneven $even]] [chosen [list $even $uneven]]
-} -result {even even}
-
-test sizer-choose-ceiling {100 uA at ff_hot is under the ceiling and 100.1 uA is not} -body {
-    set under [candidate under 45 20]
-    set over [candidate over 50.05 18]
-    set edge [candidate edge 50 19]
-    list [chosen [list $under $over $edge]] [chosen [list $edge $over $under]]
-} -result {edge edge}
-
-test sizer-choose-nep-tie {equal worst NEP goes to the lesser current} -body {
-    set more [candidate more 40 20]
-    set less [candidate less 35 20]
-    list [chosen [list $more $less]] [chosen [list $less $more]]
-} -result {less less}
-
-foreach {name candidates} [list \
-    refused [list [candidate first 30 17 {{current 48.0 uA at tt}}] \
-        [candidate second 40 20 {{gate capacitance 0.44 pF at ff_hot}}]] \
-    empty {} \
-] {
-    test sizer-choose-fails-$name "no choice among $name candidates" -body {
-        wake::sizer::choose $candidates
-    } -returnCodes error -result {no candidate holds every limit}
+# detector and chain figures for wake::sizer::receiver, every chain figure within its limits
+proc receiver_parts {{detectorRefusals {}} {changes {}}} {
+    set detector {}
+    set chain {}
+    foreach corner $::allCorners {
+        dict set detector $corner {responsivity_vpw 5000 idd_ua 40 flicker_v2 1e-10 white_v2 1e-14}
+        set values {chain_ua 10 chain_noise_v2 1e-9 detector_noise_v2 8e-9 chain_flicker_v2 0 chain_white_v2 0
+            chain_gain_db 65 chain_headroom_mv 40 band_khz 300 det_tau_ns 10 first_tau_ns 20}
+        if {[dict exists $changes $corner]} {
+            set values [dict merge $values [dict get $changes $corner]]
+        }
+        dict set chain $corner $values
+    }
+    return [list [dict create point {} figures $detector refusals $detectorRefusals] [dict create point {} figures $chain]]
 }
 
-# candidates that hold every limit but lie over the ceiling are named as such
-proc over_ceiling {candidates} {
-    catch {wake::sizer::choose $candidates} message
-    return $message
-}
+# receiver figures by hand: 5000 V/W at 100 nW is 0.5 mV, over sqrt(8e-9 + 1e-9 V^2)
+test sizer-receiver-figures {supply current, sigma and s/sigma of detector and chain} -body {
+    set receiver [wake::sizer::receiver {*}[receiver_parts]]
+    set figures [dict get $receiver figures tt]
+    list [format %.1f [dict get $figures idd_ua]] [format %.3f [dict get $figures sigma_uv]] \
+        [format %.4f [dict get $figures s_sigma]] [dict get $figures chain_gain_db] [dict get $receiver refusals]
+} -result {50.0 94.868 5.2705 65 {}}
 
-test sizer-choose-fails-over_ceiling {no choice among candidates over the ceiling, the least named in both orders} -body {
-    set first [candidate first 60 20]
-    set second [candidate second 55 25]
-    list [over_ceiling [list $first $second]] [over_ceiling [list $second $first]]
-} -result [lrepeat 2 {the candidates that hold every limit all miss 17.8 pW/rtHz and lie over the ceiling of 100 uA in detector and replica at ff_hot, the least at 110.0 uA}]
+test sizer-receiver-refusals {a receiver carries the detector's refusals, then the chain's} -body {
+    dict get [wake::sizer::receiver {*}[receiver_parts {{headroom -0.1 mV at ff_hot}} \
+        {ss_cold {first_tau_ns 35.01} ff_hot {det_tau_ns 15.01}}]] refusals
+} -result {{headroom -0.1 mV at ff_hot} {det time constant 15.01 ns at ff_hot} {A1 output time constant 35.01 ns at ss_cold}}
 
-test sizer-choose-fails-over_ceiling-edge {a candidate just over the ceiling and a refused one} -body {
-    wake::sizer::choose [list [candidate over 50.002 18] [candidate refused 20 18 {{headroom -1.0 mV at ff_hot}}]]
-} -returnCodes error -result {the candidates that hold every limit all miss 17.8 pW/rtHz and lie over the ceiling of 100 uA in detector and replica at ff_hot, the least at 100.004 uA}
+test sizer-receiver-fails-no-first-tau {a chain without first_tau_ns at one corner fails} -body {
+    lassign [receiver_parts] detector chain
+    dict unset chain figures ss_hot first_tau_ns
+    wake::sizer::receiver $detector $chain
+} -returnCodes error -result {corner ss_hot has no first_tau_ns}
 
 # sizing file
 proc sizing_figures {} {
@@ -314,20 +432,23 @@ test sizer-csv-five-digits {write_csv keeps five significant digits} -body {
 } -result 4397.3
 
 test sizer-csv-post-sizing {the post script tests' own sizing reads as a sizing} -body {
-    set sizing [wake::sizer::read_csv [file join $root tests cases post sizing.csv]]
+    if {[catch {wake::sizer::read_csv [file join $root tests cases post sizing.csv]} sizing]} {
+        return $sizing
+    }
     lmap corner $allCorners {dict get $sizing $corner responsivity_vpw}
 } -result {2000.0 2500.0 1600.0 4000.0 1250.0}
 
-foreach {name message} {
-    empty {%s does not begin with the line that names its generator}
-    no_generator {%s does not begin with the line that names its generator}
-    wrong_header {%s has the header "corner,nep_pw,responsivity_vpw,nep_10k_pw,nep_200k_pw,sensitivity_dbm,idd_ua,det_ua,reference_ua,mirror_error_pct,vg_mv,vc_mv,dp_mv,det_v,headroom_mv", not the sizing's columns}
-    short_row {%s line 5 has 14 fields, not 15}
-    not_number {%s line 6 nep_pw is not a number: 23.091x}
-    unknown_corner {%s line 7 names no corner of the specification: fs_hot}
-    repeated_corner {%s line 7 repeats corner ss_hot}
-    missing_corner {%s has no row for corner ff_hot}
-} {
+set columns $wake::sizer::columns
+foreach {name message} [list \
+    empty {%s does not begin with the line that names its generator} \
+    no_generator {%s does not begin with the line that names its generator} \
+    wrong_header "%s has the header \"[join [lreplace $columns 1 2 nep_pw responsivity_vpw] ,]\", not the sizing's columns" \
+    short_row "%s line 5 has [expr {[llength $columns] - 1}] fields, not [llength $columns]" \
+    not_number {%s line 6 nep_pw is not a number: 20.112x} \
+    unknown_corner {%s line 7 names no corner of the specification: fs_hot} \
+    repeated_corner {%s line 7 repeats corner ss_hot} \
+    missing_corner {%s has no row for corner ff_hot} \
+] {
     set path [file join $cases $name.csv]
     test sizer-csv-fails-$name "read_csv refuses a sizing with $name" -body {
         wake::sizer::read_csv $path
@@ -479,7 +600,7 @@ foreach {name target expected} {
     longest 326500.0 {6 20.0}
 } {
     test sizer-bias-resistor-$name "bias resistor for [format %.0f $target] ohm" -body {
-        wake::sizer::bias_resistor $record $target
+        wake::detector::bias_resistor $record $target
     } -result $expected
 }
 
@@ -489,7 +610,7 @@ foreach {name target} {
     far 1e6
 } {
     test sizer-bias-resistor-fails-$name "no bias resistor for [format %.0f $target] ohm" -body {
-        wake::sizer::bias_resistor $record $target
+        wake::detector::bias_resistor $record $target
     } -returnCodes error -result [format \
         "no chain of 2/3/4/5/6 rhigh segments 0.5 um wide and 5 um to 20 um long makes %.0f ohm" $target]
 }

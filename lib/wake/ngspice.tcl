@@ -144,15 +144,35 @@ proc wake::ngspice::collect {state channel folder} {
 }
 
 # failures, then "name = value" lines
+proc wake::ngspice::recovered {lines} {
+    foreach line $lines {
+        if {[regexp -nocase {stepping completed} $line]} {
+            return 1
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted} $line]} {
+            return 0
+        }
+    }
+    return 0
+}
+
 proc wake::ngspice::check {folder code output} {
     variable endMark
     set lines [split $output \n]
     set failure ""
+    set index 0
     foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)\M|could not find|couldn't be loaded|not found|singular matrix|timestep too small|simulation\(s\) aborted|gmin stepping failed|source stepping failed|no such vector|no such command|no such file|is not available} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|could not find|couldn't be loaded|not found|timestep too small|simulation\(s\) aborted|no such vector|no such command|no such file|is not available} $line]} {
             set failure [string trim $line]
             break
         }
+        # A singular matrix or a failed stepping passes only where a later gmin or source stepping
+        # completes, as ngspice falls back from dynamic to true gmin stepping to source stepping.
+        if {[regexp -nocase {singular matrix|stepping failed} $line] && ![recovered [lrange $lines $index+1 end]]} {
+            set failure [string trim $line]
+            break
+        }
+        incr index
     }
     if {$failure ne ""} {
         error "ngspice failed in $folder: $failure"

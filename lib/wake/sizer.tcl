@@ -9,58 +9,26 @@ namespace eval wake::sizer {
     variable device sg13_lv_nmos
     variable supply 1.2
     variable power 100e-9
-    variable sourceResistance 50.0
-    variable carrier 2.45e9
-    variable low 10e3
-    variable high 200e3
-    variable bandwidth 200e3
-    variable snr 11
-
-    # candidate grid
-    variable fingerWidths {5 10}
-    variable lengths {0.5 0.7 1 1.4 2 2.8}
-    variable fingerCounts {2 3 4 5 6 8 10}
-    variable currents {3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8 9 10 11 12 13 14}
-    variable loadLengths {4 6 8 10 12 14 16 18 20 22 24}
-
-    # fixed parts, in the proportions that the layout's array needs
-    variable loadWidth 1
-    variable cascodeLength 2
-    variable cascodeFingers 4
-    variable diodeFingers 1
-    variable biasWidth 0.5
-    variable biasCounts {2 3 4 5 6}
-    variable biasLengths {5 20}
-    variable termination {4 0.5}
-    variable decap {10 10 10}
-
-    # choice
-    variable leastResponsivity 2000
-    variable goalNep 17.8e-12
-    variable ceiling 100e-6
-    variable binding 200e-6
-    variable rest {5.5 11 11 0.9 0.4 5.5}
-    variable stretchCurrent 50e-6
-    variable stretchMargin 0.05
-    variable greatestGate [expr {1.3e-12 / 3}]
-
-    # The cell sized at 9a427ee, extracted, lost 2.0 % to 3.0 % more responsivity at 2.45 GHz
-    # than at 24.5 MHz, where its gate capacitance alone accounts for 1.5 %. The 50 fF is the
-    # wiring that extraction found on each rf net, and the loss is held to half of the
-    # short_form row's 3 %.
-    variable feedCapacitance 50e-15
-    variable greatestLoss 1.5
-
-    # what the baseband will need at det
-    variable offsetTail 3e-6
-    variable firstStage {length 0.5 finger 5 gmid 20 vds 0.4}
-
-    variable stages
-    array set stages {}
-    variable sweep {0 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.6}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable pi [expr {acos(-1)}]
+    variable sweep {0 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.6}
+
+    # the whole offset-loop tail, on one detector load in the headroom tables
+    variable offsetTail 3e-6
+
+    # current at ff_hot: the specification's limit, and what the blocks not yet sized take
+    variable binding 200e-6
+    variable rest {offset 5.5 integrator 0.9 latch 0.4 bias 5.5}
+
+    # Both threshold margins of 3.5 sigma at tt, with the baseline shift of a 1.1 kHz loop
+    # corner over a 120 us pattern, need s/sigma of about 9.7.
+    variable margin 3.5
+    variable loopCorner 1.1e3
+    variable pattern 120e-6
+    variable knee 0.1
+    variable shortBand 300e3
+    variable perBin 3
 
     # how each figure's worst is picked over the corners
     variable senses {
@@ -68,10 +36,19 @@ namespace eval wake::sizer {
         headroom_mv least
         nep_pw greatest
         idd_ua greatest
+        chain_gain_db least
+        chain_headroom_mv least
+        band_khz least
+        s_sigma least
+        chain_ua greatest
+        det_tau_ns greatest
+        first_tau_ns greatest
     }
     variable columns {
         corner responsivity_vpw nep_pw nep_10k_pw nep_200k_pw sensitivity_dbm idd_ua det_ua
-        reference_ua mirror_error_pct vg_mv vc_mv dp_mv det_v headroom_mv
+        reference_ua mirror_error_pct vg_mv vc_mv dp_mv det_v headroom_mv chain_gain_db stage1_db
+        stage2_db low_ratio band_khz det_tau_ns first_tau_ns chain_ua chain_headroom_mv tail1_error_pct tail2_error_pct
+        tail3_error_pct tail4_error_pct sigma_uv s_sigma
     }
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -81,13 +58,14 @@ namespace eval wake::sizer {
 proc wake::sizer::corner_deck {corner} {
     variable corners
     variable device
-    variable biasWidth
-    variable biasLengths
-    variable loadWidth
-    variable termination
-    variable cascodeLength
-    variable fingerWidths
-    variable firstStage
+    variable ::wake::detector::biasWidth
+    variable ::wake::detector::biasLengths
+    variable ::wake::detector::loadWidth
+    variable ::wake::detector::termination
+    variable ::wake::detector::cascodeLength
+    variable ::wake::detector::fingerWidths
+    variable ::wake::chain::firstLengths
+    variable ::wake::chain::stageLengths
     variable sweep
     set setting [dict get $corners $corner]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -114,7 +92,9 @@ proc wake::sizer::corner_deck {corner} {
     foreach finger $fingerWidths {
         lappend probes [list $cascodeLength $finger]
     }
-    lappend probes [list [dict get $firstStage length] [dict get $firstStage finger]]
+    foreach length [concat $firstLengths $stageLengths] {
+        lappend probes [list $length $::wake::chain::finger]
+    }
     set probes [lsort -unique $probes]
     set tag 0
     foreach probe $probes {
@@ -139,9 +119,9 @@ proc wake::sizer::corner_deck {corner} {
 # corner name to its resistor fits, termination and body effect
 proc wake::sizer::corner_data {folder} {
     variable corners
-    variable biasWidth
-    variable biasLengths
-    variable loadWidth
+    variable ::wake::detector::biasWidth
+    variable ::wake::detector::biasLengths
+    variable ::wake::detector::loadWidth
     variable sweep
     set folders {}
     set probeSets {}
@@ -296,213 +276,6 @@ proc wake::sizer::density_at {curve gate} {
     return [expr {exp($l1 + $fraction * ([lindex $logs $upper] - $l1))}]
 }
 
-# the candidate's widths and counts
-proc wake::sizer::geometry {point} {
-    variable cascodeFingers
-    variable diodeFingers
-    dict with point {
-        set pairWidth [expr {2.0 * $finger * $fingers}]
-        set cascodeWidth [expr {2.0 * $finger * $cascodeFingers}]
-        set diodeWidth [expr {4.0 * $finger * $diodeFingers}]
-    }
-    return [list $pairWidth $cascodeWidth $diodeWidth]
-}
-
-# bias branch: resistor into the cascode diode stacked on the bias diode
-proc wake::sizer::bias_point {point record curves resistance} {
-    lassign [dict get $curves pair] gates
-    set lower [lindex $gates 0]
-    set upper [lindex $gates end]
-    for {set k 0} {$k < 32} {incr k} {
-        set middle [expr {($lower + $upper) / 2}]
-        if {[bias_excess $point $record $curves $resistance $middle] > 0} {
-            set upper $middle
-        } else {
-            set lower $middle
-        }
-    }
-    set gate [expr {($lower + $upper) / 2}]
-    set miss [bias_excess $point $record $curves $resistance $gate]
-    if {abs($miss) > 1e-4} {
-        error "bias branch does not settle: [format %.3g $miss] V left at vg [format %.4f $gate] V"
-    }
-    return [bias_point_at $point $record $curves $gate]
-}
-
-# drop across the bias resistor less the drop left for it, rising with vg
-proc wake::sizer::bias_excess {point record curves resistance gate} {
-    variable supply
-    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
-    set current [expr {[density_at [dict get $curves pair] $gate] * $pairWidth}]
-    if {$current / $diodeWidth > [lindex [dict get $curves cascode] 1 end]} {
-        return 1.0
-    }
-    set branch [bias_point_at $point $record $curves $gate]
-    return [expr {$current * $resistance - ($supply - [dict get $branch vc])}]
-}
-
-# bias resistor segments nearest a resistance at tt
-proc wake::sizer::bias_resistor {record target} {
-    variable biasWidth
-    variable biasCounts
-    variable biasLengths
-    lassign $biasLengths shortest longest
-    set best {}
-    foreach count $biasCounts {
-        lassign [dict get $record rhigh $biasWidth] slope intercept
-        set length [expr {round(($target / $count - $intercept) / $slope * 10) / 10.0}]
-        if {$length < $shortest || $length > $longest} continue
-        set error [expr {abs($count * [rhigh $record $biasWidth $length] / $target - 1)}]
-        if {$best eq "" || $error < [lindex $best 2] - 1e-3} {
-            set best [list $count $length $error]
-        }
-    }
-    if {$best eq ""} {
-        error [format "no chain of %s rhigh segments %s um wide and %s um to %s um long makes %.0f ohm" \
-            [join $biasCounts /] $biasWidth $shortest $longest $target]
-    }
-    return [lrange $best 0 1]
-}
-
-# every figure of a candidate at one corner
-proc wake::sizer::operate {point corner record curves} {
-    variable corners
-    variable device
-    variable supply
-    variable power
-    variable sourceResistance
-    variable carrier
-    variable low
-    variable high
-    variable bandwidth
-    variable snr
-    variable boltzmann
-    variable charge
-    variable pi
-    variable loadWidth
-    variable cascodeLength
-    variable cascodeFingers
-    variable biasWidth
-    variable offsetTail
-    variable firstStage
-    variable feedCapacitance
-    variable stages
-    set setting [dict get $corners $corner]
-    set process [dict get $setting process]
-    set temp [dict get $setting temp]
-    set kelvin [expr {$temp + 273.15}]
-    set thermal [expr {$boltzmann * $kelvin / $charge}]
-    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
-    set finger [dict get $point finger]
-    set length [dict get $point length]
-
-    set load [expr {2 * [rhigh $record $loadWidth [dict get $point load]]}]
-    set bias [expr {[dict get $point bias_count] * [rhigh $record $biasWidth [dict get $point bias_length]]}]
-    set branch [bias_point $point $record $curves $bias]
-    set vg [dict get $branch vg]
-    set vc [dict get $branch vc]
-    set reference [dict get $branch reference]
-
-    # pair drain under its cascode, by Newton steps on the cascode's own table
-    set drain $vg
-    set current $reference
-    set cascodeCurve [dict get $curves cascode]
-    for {set k 0} {$k < 3} {incr k} {
-        set det [expr {$supply - 2 * $current * $load}]
-        set density [expr {2 * $current / $cascodeWidth}]
-        set start [diode_gate $cascodeCurve $density]
-        set cascode [wake::gmid::lookup $device $process $temp -length $cascodeLength -width $cascodeWidth \
-            -fingers [expr {2 * $cascodeFingers}] -vds [expr {$det - $drain}] -vgs $start]
-        set gate [expr {$start - ([dict get $cascode id] - 2 * $current) / [dict get $cascode gm] \
-            + [body_shift $record $cascodeLength $finger $drain]}]
-        set drain [expr {$vc - $gate}]
-        set pair [wake::gmid::lookup $device $process $temp -length $length -width $pairWidth \
-            -fingers [expr {2 * [dict get $point fingers]}] -vds $drain -vgs $vg]
-        set current [dict get $pair id]
-    }
-    set det [expr {$supply - 2 * $current * $load}]
-
-    # gate amplitude: source and termination against the gate and its wiring
-    set termination [dict get $record rppd]
-    set gateCap [dict get $pair cgg]
-    set x [expr {2 * $pi * $carrier * $termination * ($gateCap + $feedCapacitance)}]
-    set carrierLoss [expr {100 * ($sourceResistance * $x / ($sourceResistance + $termination)) ** 2}]
-    set amplitude [expr {sqrt(4 * $sourceResistance * $power)}]
-    set share [expr {$termination / hypot($sourceResistance + $termination, $sourceResistance * $x)}]
-    set rms [expr {$amplitude * $share / sqrt(2)}]
-
-    # the pair's current reaches det through the cascode's source
-    set eta [body_ratio $record $cascodeLength $finger $drain]
-    set entry [expr {([dict get $cascode gm] * (1 + $eta) + [dict get $cascode gds]) \
-        / (1 + [dict get $cascode gds] * $load)}]
-    set shunt [expr {2 * [dict get $pair gds]}]
-    set transfer [expr {$load * $entry / ($entry + $shunt)}]
-    set gm2 [dict get $pair gm2]
-    set responsivity [wake::link::responsivity $transfer [list [list $gm2 $rms] [list $gm2 $rms]] $power]
-
-    # output noise of det - ref: four pair devices, two cascodes, two loads
-    set spectrum {{record} {
-        set a [expr {([dict get $record noise_10k] - [dict get $record noise_100k]) / (1e-4 - 1e-5)}]
-        return [list $a [expr {[dict get $record noise_100k] - $a * 1e-5}]]
-    }}
-    lassign [apply $spectrum $pair] pairFlicker pairWhite
-    lassign [apply $spectrum $cascode] cascodeFlicker cascodeWhite
-    set leak [expr {($shunt / ($entry + $shunt)) ** 2}]
-    set flicker [expr {$transfer ** 2 * (4 * $pairFlicker + 2 * $leak * $cascodeFlicker)}]
-    set white [expr {$transfer ** 2 * (4 * $pairWhite + 2 * $leak * $cascodeWhite) \
-        + 2 * 4 * $boltzmann * $kelvin * $load}]
-    set mean [expr {$flicker * log($high / $low) / ($high - $low) + $white}]
-    set nep [expr {sqrt($mean) / $responsivity}]
-
-    # headroom, with the whole offset-loop tail on one load
-    set tail [expr {$offsetTail * $reference / [dict get $curves reference]}]
-    set lowest [expr {$det - $tail * $load}]
-    set unit [expr {4 * $thermal}]
-    if {![info exists stages($corner)]} {
-        set stages($corner) [wake::gmid::lookup $device $process $temp -length [dict get $firstStage length] \
-            -width [dict get $firstStage finger] -vds [dict get $firstStage vds] -gmid [dict get $firstStage gmid]]
-    }
-    set stage $stages($corner)
-    set stageGate [expr {[dict get $stage vgs] + [body_shift $record [dict get $firstStage length] \
-        [dict get $firstStage finger] $unit]}]
-    set margins [dict create \
-        pair_vds [list $drain $unit] \
-        diode_vgs [list $vg $unit] \
-        cascode_diode_vgs [list [expr {$vc - $vg}] $unit] \
-        cascode_vds [list [expr {$lowest - $drain}] [expr {max($unit, [dict get $cascode vdsat])}]] \
-        first_stage [list $lowest [expr {$stageGate + $unit}]]]
-    set headroom {}
-    dict for {name limits} $margins {
-        lassign $limits have need
-        set margin [expr {$have - $need}]
-        if {$headroom eq "" || $margin < $headroom} {
-            set headroom $margin
-        }
-    }
-
-    return [dict create \
-        responsivity_vpw $responsivity \
-        nep_pw [expr {$nep * 1e12}] \
-        nep_10k_pw [expr {sqrt($flicker / $low + $white) / $responsivity * 1e12}] \
-        nep_200k_pw [expr {sqrt($flicker / $high + $white) / $responsivity * 1e12}] \
-        sensitivity_dbm [wake::link::sensitivity $nep $bandwidth $snr] \
-        idd_ua [expr {(4 * $current + $reference) * 1e6}] \
-        det_ua [expr {2 * $current * 1e6}] \
-        reference_ua [expr {$reference * 1e6}] \
-        mirror_error_pct [expr {100 * ($current / $reference - 1)}] \
-        vg_mv [expr {$vg * 1e3}] \
-        vc_mv [expr {$vc * 1e3}] \
-        dp_mv [expr {$drain * 1e3}] \
-        det_v $det \
-        headroom_mv [expr {$headroom * 1e3}] \
-        margins $margins \
-        gate_f $gateCap \
-        carrier_loss_pct $carrierLoss \
-        load_ohm $load \
-        transfer_ohm $transfer \
-        termination_ohm $termination]
-}
-
 # worst corner of one figure: least or greatest, the first corner on a tie
 proc wake::sizer::worst_of {figures name} {
     variable senses
@@ -551,198 +324,6 @@ proc wake::sizer::past {value limit side decimals} {
     return [format %.17g $value]
 }
 
-# the reasons a candidate is refused, empty when it is kept
-proc wake::sizer::refusals {figures} {
-    variable leastResponsivity
-    variable binding
-    variable rest
-    variable stretchCurrent
-    variable stretchMargin
-    variable greatestGate
-    variable greatestLoss
-    set reasons {}
-    lassign [worst_of $figures responsivity_vpw] corner value
-    if {$value < $leastResponsivity} {
-        lappend reasons "responsivity [past $value $leastResponsivity below 0] V/W at $corner"
-    }
-    lassign [worst_of $figures headroom_mv] corner value
-    if {$value < 0} {
-        lappend reasons "headroom [past $value 0 below 1] mV at $corner"
-    }
-    set spent [expr {[dict get $figures ff_hot det_ua] * 2e-6}]
-    set budget [expr {$binding - [tcl::mathop::+ {*}$rest] * 1e-6}]
-    if {$spent > $budget} {
-        lappend reasons [format "detector and replica %s uA at ff_hot, above %.1f uA" \
-            [past [expr {$spent * 1e6}] [expr {$budget * 1e6}] above 1] [expr {$budget * 1e6}]]
-    }
-    lassign [worst_of $figures idd_ua] corner value
-    set limit [expr {$stretchCurrent * (1 - $stretchMargin) * 1e6}]
-    if {$value > $limit} {
-        lappend reasons "current [past $value $limit above 1] uA at $corner"
-    }
-    dict for {corner values} $figures {
-        set value [dict get $values carrier_loss_pct]
-        if {$value > $greatestLoss} {
-            lappend reasons "carrier loss [past $value $greatestLoss above 2] % at $corner"
-            break
-        }
-    }
-    dict for {corner values} $figures {
-        if {[dict get $values gate_f] > $greatestGate} {
-            set value [expr {[dict get $values gate_f] * 1e12}]
-            lappend reasons "gate capacitance [past $value [expr {$greatestGate * 1e12}] above 2] pF at $corner"
-            break
-        }
-    }
-    return $reasons
-}
-
-# least current reaching the goal, else least worst NEP under the ceiling
-proc wake::sizer::choose {candidates} {
-    variable goalNep
-    variable ceiling
-    set reaching {}
-    set under {}
-    set over {}
-    foreach candidate $candidates {
-        if {[llength [dict get $candidate refusals]] > 0} continue
-        set figures [dict get $candidate figures]
-        set nep [lindex [worst_of $figures nep_pw] 1]
-        set spent [expr {[dict get $figures ff_hot det_ua] * 2}]
-        if {$nep <= $goalNep * 1e12} {
-            lappend reaching [list $spent $nep $candidate]
-        } elseif {$spent <= $ceiling * 1e6} {
-            lappend under [list $nep $spent $candidate]
-        } else {
-            lappend over $spent
-        }
-    }
-    if {[llength $reaching] > 0} {
-        return [lindex [lsort -real -index 0 [lsort -real -index 1 $reaching]] 0 2]
-    }
-    if {[llength $under] > 0} {
-        return [lindex [lsort -real -index 0 [lsort -real -index 1 $under]] 0 2]
-    }
-    if {[llength $over] > 0} {
-        set least [tcl::mathfunc::min {*}$over]
-        error [format "the candidates that hold every limit all miss %.1f pW/rtHz and lie over the ceiling of %.0f uA in detector and replica at ff_hot, the least at %s uA" \
-            [expr {$goalNep * 1e12}] [expr {$ceiling * 1e6}] [past $least [expr {$ceiling * 1e6}] above 1]]
-    }
-    error "no candidate holds every limit"
-}
-
-# least worst-corner NEP for each step of detector and replica current at ff_hot, among the
-# candidates that hold every limit but those on current
-proc wake::sizer::front {candidates {step 10}} {
-    set best {}
-    foreach candidate $candidates {
-        if {[dict get $candidate figures] eq ""} continue
-        set figures [dict get $candidate figures]
-        set others [lsearch -all -inline -not -regexp [dict get $candidate refusals] {^(current|detector and replica) }]
-        if {[llength $others] > 0} continue
-        set spent [expr {[dict get $figures ff_hot det_ua] * 2}]
-        set bin [expr {int(ceil($spent / double($step))) * $step}]
-        set nep [lindex [worst_of $figures nep_pw] 1]
-        if {![dict exists $best $bin] || $nep < [lindex [dict get $best $bin] 0]} {
-            dict set best $bin [list $nep $spent $candidate]
-        }
-    }
-    set result {}
-    set least {}
-    foreach bin [lsort -integer [dict keys $best]] {
-        lassign [dict get $best $bin] nep spent candidate
-        if {$least ne "" && $nep >= $least} continue
-        set least $nep
-        lappend result [list $bin $spent $nep $candidate]
-    }
-    return $result
-}
-
-proc wake::sizer::candidates {finger length} {
-    variable fingerCounts
-    variable currents
-    variable loadLengths
-    set result {}
-    foreach fingers $fingerCounts {
-        foreach current $currents {
-            foreach load $loadLengths {
-                lappend result [dict create finger $finger length $length fingers $fingers \
-                    current $current load $load]
-            }
-        }
-    }
-    return $result
-}
-
-# figures at every corner, or the reason that the candidate could not be evaluated
-proc wake::sizer::evaluate {point data curves} {
-    variable corners
-    variable supply
-    variable biasWidth
-    set record [dict get $data tt]
-    lassign [geometry $point] pairWidth
-    set target [expr {[dict get $point current] * 1e-6}]
-    set shapes [dict get $curves tt [dict get $point finger] [dict get $point length]]
-    set gate [diode_gate [dict get $shapes pair] [expr {$target / $pairWidth}]]
-    set branch [bias_point_at $point $record $shapes $gate]
-    set resistance [expr {($supply - [dict get $branch vc]) / $target}]
-    if {$resistance <= 0} {
-        error "the bias diodes need more than the supply at [format %.1f [expr {$target * 1e6}]] uA"
-    }
-    lassign [bias_resistor $record $resistance] count length
-    dict set point bias_count $count
-    dict set point bias_length $length
-    set figures {}
-    set reference {}
-    foreach corner [dict keys $corners] {
-        set shapes [dict get $curves $corner [dict get $point finger] [dict get $point length]]
-        if {$corner eq "tt"} {
-            set branch [bias_point $point [dict get $data tt] $shapes \
-                [expr {$count * [rhigh [dict get $data tt] $biasWidth $length]}]]
-            set reference [dict get $branch reference]
-        }
-        dict set shapes reference $reference
-        dict set figures $corner [operate $point $corner [dict get $data $corner] $shapes]
-    }
-    return [list $point $figures]
-}
-
-# vc of the bias branch at a given vg
-proc wake::sizer::bias_point_at {point record curves gate} {
-    variable cascodeLength
-    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
-    set current [expr {[density_at [dict get $curves pair] $gate] * $pairWidth}]
-    set stacked [diode_gate [dict get $curves cascode] [expr {$current / $diodeWidth}]]
-    return [dict create vg $gate reference $current \
-        vc [expr {$gate + $stacked + [body_shift $record $cascodeLength [dict get $point finger] $gate]}]]
-}
-
-proc wake::sizer::curves {finger length} {
-    variable corners
-    variable cascodeLength
-    set result {}
-    foreach corner [dict keys $corners] {
-        dict set result $corner $finger $length [dict create pair [diode_curve $corner $finger $length] \
-            cascode [diode_curve $corner $finger $cascodeLength]]
-    }
-    return $result
-}
-
-# one finger width and length, in a process of its own
-proc wake::sizer::size_part {finger length data} {
-    set shapes [curves $finger $length]
-    set result {}
-    foreach point [candidates $finger $length] {
-        if {[catch {evaluate $point $data $shapes} outcome]} {
-            lappend result [dict create point $point figures {} refusals [list "no operating point ($outcome)"]]
-            continue
-        }
-        lassign $outcome point figures
-        lappend result [dict create point $point figures $figures refusals [refusals $figures]]
-    }
-    return $result
-}
-
 proc wake::sizer::write_value {path value} {
     set out [open $path.part w]
     puts $out [list $value]
@@ -763,37 +344,6 @@ proc wake::sizer::read_value {path} {
     return [lindex $text 0]
 }
 
-proc wake::sizer::size {folder {workers 0}} {
-    variable fingerWidths
-    variable lengths
-    variable root
-    set data [corner_data $folder]
-    set corners [file join $folder corners.txt]
-    write_value $corners $data
-    set wake [file join $root bin wake]
-    set jobs {}
-    foreach finger $fingerWidths {
-        foreach length $lengths {
-            set part [file join $folder parts ${finger}_$length]
-            file delete -force $part
-            file mkdir $part
-            lappend jobs $part [list [info nameofexecutable] $wake size-part $finger $length \
-                [file normalize $corners] [file normalize [file join $part candidates.txt]]]
-        }
-    }
-    set results [wake::ngspice::parallel $jobs $workers]
-    set candidates {}
-    foreach {part command} $jobs {
-        lassign [dict get $results $part] code output
-        if {$code != 0} {
-            error "sizing part [file tail $part] failed: [string trim $output]"
-        }
-        lappend candidates {*}[read_value [file join $part candidates.txt]]
-    }
-    set chosen [choose $candidates]
-    return [dict create data $data candidates $candidates chosen $chosen front [front $candidates]]
-}
-
 proc wake::sizer::format_value {value} {
     return [format %.5g $value]
 }
@@ -801,7 +351,7 @@ proc wake::sizer::format_value {value} {
 proc wake::sizer::write_csv {path figures} {
     variable columns
     set out [open $path.part w]
-    puts $out "# generated by bin/wake size (lib/wake/sizer.tcl) from the gm/ID tables and corner runs of the kit's resistors, predicted figures of the chosen detector"
+    puts $out "# generated by bin/wake size (lib/wake/sizer.tcl) from the gm/ID tables and corner runs of the kit's resistors, predicted figures of the chosen detector and baseband chain"
     puts $out [join $columns ,]
     dict for {corner values} $figures {
         set row [list $corner]
@@ -867,86 +417,315 @@ proc wake::sizer::read_csv {path} {
     return $result
 }
 
-proc wake::sizer::describe {point} {
-    lassign [geometry $point] pairWidth
-    return [format "%g um / %g um (%d fingers of %g um, m=2), %g uA at tt, loads 2 x %g um" \
-        [expr {$pairWidth / 2}] [dict get $point length] [dict get $point fingers] [dict get $point finger] \
-        [dict get $point current] [dict get $point load]]
+# s/sigma that both threshold margins need at tt
+proc wake::sizer::needed_ratio {} {
+    variable margin
+    variable loopCorner
+    variable pattern
+    variable pi
+    set shift [expr {(1 - exp(-2 * $pi * $loopCorner * $pattern)) / 2}]
+    return [expr {2 * $margin / (1 - $shift)}]
 }
 
-proc wake::sizer::report {path result seconds} {
-    variable corners
-    variable goalNep
-    variable ceiling
-    variable leastResponsivity
-    variable stretchCurrent
-    variable stretchMargin
-    set chosen [dict get $result chosen]
-    set point [dict get $chosen point]
-    set figures [dict get $chosen figures]
-    set candidates [dict get $result candidates]
-    lassign [geometry $point] pairWidth cascodeWidth diodeWidth
-
-    set lines [list "# Detector sizing" ""]
-    lappend lines "Generated by bin/wake size (lib/wake/sizer.tcl) in [format %.0f $seconds] s." ""
-    lappend lines "## Chosen point" ""
-    lappend lines "| part | size |" "|---|---|"
-    lappend lines "| pair, replica and bias diode, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$pairWidth / 2}] [dict get $point length] [dict get $point fingers]] |"
-    lappend lines "| cascodes, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$cascodeWidth / 2}] $wake::sizer::cascodeLength $wake::sizer::cascodeFingers] |"
-    lappend lines "| cascode diode | [format "w=%gu l=%gu ng=%d m=4" [expr {$diodeWidth / 4}] $wake::sizer::cascodeLength $wake::sizer::diodeFingers] |"
-    lappend lines "| loads, each side | [format "2 rhigh segments w=%gu l=%gu" $wake::sizer::loadWidth [dict get $point load]] |"
-    lappend lines "| bias resistor | [format "%d rhigh segments w=%gu l=%gu" [dict get $point bias_count] $wake::sizer::biasWidth [dict get $point bias_length]] |"
-    lappend lines "| design current | [format "%g uA per device at tt" [dict get $point current]] |" ""
-
-    set worstNep [lindex [worst_of $figures nep_pw] 1]
-    if {$worstNep <= $goalNep * 1e12} {
-        lappend lines [format "The point is the least current that reaches %.1f pW/rtHz at every corner." [expr {$goalNep * 1e12}]]
-    } else {
-        lappend lines [format "No candidate reaches %.1f pW/rtHz at every corner within the limits below, so the point has the least worst-corner NEP with at most %.0f uA in detector and replica at ff_hot and a whole-cell current at most %.0f %% under the stretch limit of %.0f uA at every corner." \
-            [expr {$goalNep * 1e12}] [expr {$ceiling * 1e6}] [expr {$stretchMargin * 100}] [expr {$stretchCurrent * 1e6}]]
+# detector and chain at every corner, with the figures that need both
+proc wake::sizer::receiver {detector chain} {
+    variable power
+    set figures {}
+    dict for {corner values} [dict get $detector figures] {
+        set more [dict get $chain figures $corner]
+        set merged [dict merge $values $more]
+        set flicker [expr {[dict get $values flicker_v2] + [dict get $more chain_flicker_v2]}]
+        set white [expr {[dict get $values white_v2] + [dict get $more chain_white_v2]}]
+        set responsivity [dict get $values responsivity_vpw]
+        set low $wake::detector::low
+        set high $wake::detector::high
+        set nep [expr {sqrt($flicker * log($high / $low) / ($high - $low) + $white) / $responsivity}]
+        set sigma [expr {sqrt([dict get $more chain_noise_v2] + [dict get $more detector_noise_v2])}]
+        dict set merged nep_pw [expr {$nep * 1e12}]
+        dict set merged nep_10k_pw [expr {sqrt($flicker / $low + $white) / $responsivity * 1e12}]
+        dict set merged nep_200k_pw [expr {sqrt($flicker / $high + $white) / $responsivity * 1e12}]
+        dict set merged sensitivity_dbm [wake::link::sensitivity $nep $wake::detector::bandwidth $wake::detector::snr]
+        dict set merged idd_ua [expr {[dict get $values idd_ua] + [dict get $more chain_ua]}]
+        dict set merged sigma_uv [expr {$sigma * 1e6}]
+        dict set merged s_sigma [expr {$responsivity * $power / $sigma}]
+        dict set figures $corner $merged
     }
-    lappend lines "" "## Predicted figures" ""
-    set names {responsivity_vpw nep_pw nep_10k_pw nep_200k_pw sensitivity_dbm idd_ua det_ua reference_ua mirror_error_pct vg_mv vc_mv dp_mv det_v carrier_loss_pct}
-    lappend lines "| corner | [join $names { | }] |" "|[string repeat ---| [expr {[llength $names] + 1}]]"
+    set refused [concat [dict get $detector refusals] [wake::chain::refusals [dict get $chain figures]]]
+    return [dict create detector [dict get $detector point] chain [dict get $chain point] figures $figures \
+        refusals $refused]
+}
+
+proc wake::sizer::budget {} {
+    variable binding
+    variable rest
+    return [expr {($binding - [tcl::mathop::+ {*}[dict values $rest]] * 1e-6) * 1e6}]
+}
+
+# The margins first: the least ff_hot current among the receivers that reach s/sigma for both
+# margins at tt. Else the knee: the least current within 10 % of the best s/sigma at tt.
+proc wake::sizer::choose {receivers {ceiling ""}} {
+    variable knee
+    set limit [expr {$ceiling eq "" ? [budget] : $ceiling}]
+    set needed [needed_ratio]
+    set within {}
+    set over {}
+    foreach receiver $receivers {
+        if {[llength [dict get $receiver refusals]] > 0} continue
+        set figures [dict get $receiver figures]
+        set current [dict get $figures ff_hot idd_ua]
+        set ratio [dict get $figures tt s_sigma]
+        if {$current <= $limit} {
+            lappend within [list $current $ratio $receiver]
+        } else {
+            lappend over $current
+        }
+    }
+    if {[llength $within] == 0} {
+        if {[llength $over] == 0} {
+            error "no receiver holds every limit"
+        }
+        error [format "every receiver that holds every limit takes more than %.1f uA at ff_hot, the least %s uA" \
+            $limit [past [tcl::mathfunc::min {*}$over] $limit above 1]]
+    }
+    set ordered [lsort -real -index 0 [lsort -real -decreasing -index 1 $within]]
+    foreach entry $ordered {
+        if {[lindex $entry 1] >= $needed} {
+            return [dict create receiver [lindex $entry 2] rule margins needed $needed limit $limit \
+                best [lindex $entry 1]]
+        }
+    }
+    set best [tcl::mathfunc::max {*}[lmap entry $within {lindex $entry 1}]]
+    foreach entry $ordered {
+        if {[lindex $entry 1] >= (1 - $knee) * $best} {
+            return [dict create receiver [lindex $entry 2] rule knee needed $needed limit $limit best $best]
+        }
+    }
+    error "no knee found below a best s/sigma of $best"
+}
+
+# the best s/sigma at tt for each step of ff_hot supply current, where it rises
+proc wake::sizer::front {receivers {step 10}} {
+    set best {}
+    foreach receiver $receivers {
+        if {[llength [dict get $receiver refusals]] > 0} continue
+        set figures [dict get $receiver figures]
+        set current [dict get $figures ff_hot idd_ua]
+        set bin [expr {int(ceil($current / double($step))) * $step}]
+        set ratio [dict get $figures tt s_sigma]
+        if {![dict exists $best $bin] || $ratio > [lindex [dict get $best $bin] 0]} {
+            dict set best $bin [list $ratio $current $receiver]
+        }
+    }
+    set result {}
+    set greatest {}
+    foreach bin [lsort -integer [dict keys $best]] {
+        lassign [dict get $best $bin] ratio current receiver
+        if {$greatest ne "" && $ratio <= $greatest} continue
+        set greatest $ratio
+        lappend result [list $bin $current $ratio [worst_of [dict get $receiver figures] s_sigma] $receiver]
+    }
+    return $result
+}
+
+# per ff_hot current step, the detectors of best s/sigma alone over 1 kHz to the nominal band
+proc wake::sizer::short_list {candidates {step 2}} {
+    variable power
+    variable perBin
+    variable shortBand
+    set bins {}
+    foreach candidate $candidates {
+        if {[llength [dict get $candidate refusals]] > 0} continue
+        set tt [dict get $candidate figures tt]
+        set noise [expr {[dict get $tt flicker_v2] * log($shortBand / 1e3) + [dict get $tt white_v2] * ($shortBand - 1e3)}]
+        set ratio [expr {[dict get $tt responsivity_vpw] * $power / sqrt($noise)}]
+        set bin [expr {int([dict get $candidate figures ff_hot idd_ua] / $step)}]
+        dict lappend bins $bin [list $ratio $candidate]
+    }
+    set result {}
+    foreach bin [lsort -integer [dict keys $bins]] {
+        foreach entry [lrange [lsort -real -decreasing -index 0 [dict get $bins $bin]] 0 [expr {$perBin - 1}]] {
+            lappend result [lindex $entry 1]
+        }
+    }
+    return $result
+}
+
+proc wake::sizer::parts {jobs workers what} {
+    set results [wake::ngspice::parallel $jobs $workers]
+    set values {}
+    foreach {part command} $jobs {
+        lassign [dict get $results $part] code output
+        if {$code != 0} {
+            error "$what [file tail $part] failed: [string trim $output]"
+        }
+        lappend values [read_value [file join $part out.txt]]
+    }
+    return $values
+}
+
+proc wake::sizer::size {folder {workers 0} {ceiling ""}} {
+    variable corners
+    variable root
+    set data [corner_data $folder]
+    set cornerFile [file normalize [file join $folder corners.txt]]
+    write_value $cornerFile $data
+    set wake [file join $root bin wake]
+
+    # detector candidates, one process for each finger width and length
+    set jobs {}
+    foreach finger $wake::detector::fingerWidths {
+        foreach length $wake::detector::lengths {
+            set part [file join $folder parts ${finger}_$length]
+            file delete -force $part
+            file mkdir $part
+            lappend jobs $part [list [info nameofexecutable] $wake size-part $finger $length $cornerFile \
+                [file normalize [file join $part out.txt]]]
+        }
+    }
+    set detectors [concat {*}[parts $jobs $workers "sizing part"]]
+
+    # chain pair curves, one process for each corner
+    set jobs {}
+    foreach corner [dict keys $corners] {
+        set part [file join $folder shapes $corner]
+        file delete -force $part
+        file mkdir $part
+        lappend jobs $part [list [info nameofexecutable] $wake chain-shapes $corner \
+            [file normalize [file join $part out.txt]]]
+    }
+    set shapes {}
+    foreach corner [dict keys $corners] value [parts $jobs $workers "chain curves"] {
+        dict set shapes $corner $value
+    }
+    set shapeFile [file normalize [file join $folder shapes.txt]]
+    write_value $shapeFile $shapes
+
+    # chains for the short list of detectors, in slices
+    set chosen [short_list $detectors]
+    set count [expr {$workers > 0 ? $workers : [wake::ngspice::workers]}]
+    set slices [expr {max(1, min([llength $chosen], 2 * $count))}]
+    set jobs {}
+    for {set k 0} {$k < $slices} {incr k} {
+        set part [file join $folder chains $k]
+        file delete -force $part
+        file mkdir $part
+        set slice {}
+        for {set j $k} {$j < [llength $chosen]} {incr j $slices} {
+            lappend slice [lindex $chosen $j]
+        }
+        write_value [file join $part detectors.txt] $slice
+        lappend jobs $part [list [info nameofexecutable] $wake size-chain $cornerFile $shapeFile \
+            [file normalize [file join $part detectors.txt]] [file normalize [file join $part out.txt]]]
+    }
+    set receivers [concat {*}[parts $jobs $workers "chain slice"]]
+    set choice [choose $receivers $ceiling]
+    return [dict create data $data detectors $detectors receivers $receivers choice $choice \
+        front [front $receivers] short [llength $chosen]]
+}
+
+# receivers for a slice of detectors
+proc wake::sizer::size_chains {data shapes detectors} {
+    set result {}
+    foreach detector $detectors {
+        foreach chain [wake::chain::size_for $data $shapes [dict get $detector point] [dict get $detector figures]] {
+            lappend result [receiver $detector $chain]
+        }
+    }
+    return $result
+}
+
+proc wake::sizer::table {names figures} {
+    set lines [list "| corner | [join $names { | }] |" "|[string repeat ---| [expr {[llength $names] + 1}]]"]
     dict for {corner values} $figures {
         lappend lines "| $corner | [join [lmap name $names {format_value [dict get $values $name]}] { | }] |"
     }
-    lappend lines "" "Worst corners: [join [lmap {name found} [worst $figures] {format "%s %s at %s" $name [format_value [lindex $found 1]] [lindex $found 0]}] {, }]." ""
+    return $lines
+}
 
-    lappend lines "## Headroom" "" "Each entry is the voltage and, in parentheses, the least that it needs, in mV. The cascode and the first stage are given with the whole offset-loop tail on one load." ""
-    set margins [dict keys [dict get $figures tt margins]]
-    lappend lines "| corner | [join $margins { | }] |" "|[string repeat ---| [expr {[llength $margins] + 1}]]"
+proc wake::sizer::margin_table {figures key} {
+    set names [dict keys [dict get [lindex $figures 1] $key]]
+    set lines [list "| corner | [join $names { | }] |" "|[string repeat ---| [expr {[llength $names] + 1}]]"]
     dict for {corner values} $figures {
         set cells {}
-        foreach name $margins {
-            lassign [dict get $values margins $name] have need
+        foreach name $names {
+            lassign [dict get $values $key $name] have need
             lappend cells [format "%.0f (%.0f)" [expr {$have * 1e3}] [expr {$need * 1e3}]]
         }
         lappend lines "| $corner | [join $cells { | }] |"
     }
+    return $lines
+}
 
-    lappend lines "" "## NEP against current" "" \
-        "The least worst-corner NEP for each 10 uA of detector and replica current at ff_hot, among the candidates that hold every limit but those on current." ""
-    lappend lines "| up to (uA) | detector and replica at ff_hot (uA) | worst NEP (pW/rtHz) | candidate |" "|---|---|---|---|"
+proc wake::sizer::report {path result seconds} {
+    variable corners
+    set choice [dict get $result choice]
+    set chosen [dict get $choice receiver]
+    set detector [dict get $chosen detector]
+    set chain [dict get $chosen chain]
+    set figures [dict get $chosen figures]
+    lassign [wake::detector::geometry $detector] pairWidth cascodeWidth diodeWidth
+    set finger [dict get $detector finger]
+
+    set lines [list "# Receiver sizing" ""]
+    lappend lines "Generated by bin/wake size (lib/wake/sizer.tcl, detector.tcl, chain.tcl) in [format %.0f $seconds] s." ""
+    lappend lines "## Chosen point" ""
+    set needed [dict get $choice needed]
+    if {[dict get $choice rule] eq "margins"} {
+        lappend lines [format "The point is the least supply current at ff_hot among the receivers whose s/sigma at tt reaches %.2f, which both threshold margins of 3.5 sigma need." $needed]
+    } else {
+        lappend lines [format "No receiver within %.1f uA at ff_hot reaches the s/sigma of %.2f at tt that both threshold margins of 3.5 sigma need. The point is the knee of the front, the least current whose s/sigma at tt lies within %.0f %% of the best, %.2f." \
+            [dict get $choice limit] $needed [expr {$wake::sizer::knee * 100}] [dict get $choice best]]
+    }
+    lappend lines "" "| part | size |" "|---|---|"
+    lappend lines "| pair, replica and bias diode, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$pairWidth / 2}] [dict get $detector length] [dict get $detector fingers]] |"
+    lappend lines "| cascodes, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$cascodeWidth / 2}] $wake::detector::cascodeLength $wake::detector::cascodeFingers] |"
+    lappend lines "| cascode diode | [format "w=%gu l=%gu ng=%d m=4" [expr {$diodeWidth / 4}] $wake::detector::cascodeLength $wake::detector::diodeFingers] |"
+    lappend lines "| detector loads, each side | [format "2 rhigh segments w=%gu l=%gu" $wake::detector::loadWidth [dict get $detector load]] |"
+    lappend lines "| bias resistor | [format "%d rhigh segments w=%gu l=%gu" [dict get $detector bias_count] $wake::detector::biasWidth [dict get $detector bias_length]] |"
+    lappend lines "| design current | [format "%g uA per detector device at tt" [dict get $detector current]] |"
+    set chainFinger $wake::chain::finger
+    lappend lines "| A1 pair, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$finger * [dict get $chain first_fingers]}] [dict get $chain first_length] [dict get $chain first_fingers]] |"
+    lappend lines "| A1 tail and cascode | [format "%d and %d fingers of %g um, l=%gu and l=%gu" [dict get $chain first_tail] [dict get $chain first_cascode] $finger [dict get $detector length] $wake::detector::cascodeLength] |"
+    lappend lines "| A1 loads, each side | [format "%d rhigh segments w=%gu l=%gu" $wake::chain::firstSegments $wake::chain::segmentWidth [dict get $chain first_load]] |"
+    lappend lines "| A2 to A4 pairs, each | [format "w=%gu l=%gu ng=%d m=2" [expr {$chainFinger * [dict get $chain stage_fingers]}] [dict get $chain stage_length] [dict get $chain stage_fingers]] |"
+    lappend lines "| A2 to A4 tails and cascodes | [format "%d and %d fingers of %g um, l=%gu and l=%gu" [dict get $chain stage_tail] [dict get $chain cascode_fingers] $finger [dict get $detector length] $wake::detector::cascodeLength] |"
+    lappend lines "| A2 to A4 loads, each side | [format "%d rhigh segments w=%gu l=%gu" $wake::chain::stageSegments $wake::chain::segmentWidth [dict get $chain stage_load]] |"
+    lappend lines "| low-gain shunt halves | [format "%d segment each, like the loads" $wake::chain::shuntSegments] |"
+    lassign $wake::chain::capacitorSize capWidth capLength
+    lappend lines "| band-limit capacitors, each output | [format "%d NMOS units w=%gu l=%gu" [dict get $chain capacitors] $capWidth $capLength] |" ""
+
+    lappend lines "## Predicted figures" "" "Detector and whole receiver:" ""
+    lappend lines {*}[table {responsivity_vpw nep_pw sensitivity_dbm idd_ua det_ua reference_ua mirror_error_pct vg_mv vc_mv det_v sigma_uv s_sigma} $figures]
+    lappend lines "" "Chain:" ""
+    lappend lines {*}[table {chain_gain_db stage1_db stage2_db low_ratio band_khz det_tau_ns first_tau_ns chain_ua chain_headroom_mv tail1_error_pct tail2_error_pct} $figures]
+    lappend lines "" "Worst corners: [join [lmap {name found} [worst $figures] {format "%s %s at %s" $name [format_value [lindex $found 1]] [lindex $found 0]}] {, }]." ""
+    lappend lines "The low-gain ratio is that of the whole chain with A2 to A4 switched by settle. sigma is the noise referred to det from 1 kHz to the band limit, of detector and chain, and s is the step of -40 dBm at det." ""
+
+    lappend lines "## Headroom" "" "Each entry is the voltage and, in parentheses, the least that it needs, in mV, with the whole offset-loop tail on one detector load." "" "Detector:" ""
+    lappend lines {*}[margin_table $figures margins] "" "Chain:" ""
+    lappend lines {*}[margin_table $figures chain_margins] ""
+
+    lappend lines "## Front" "" "The best s/sigma at tt for each 10 uA of supply current at ff_hot (detector and chain), with the worst corner's s/sigma, among the receivers that hold every limit." ""
+    lappend lines "| up to (uA) | supply at ff_hot (uA) | s/sigma at tt | worst s/sigma | detector | chain |" "|---|---|---|---|---|---|"
     foreach entry [dict get $result front] {
-        lassign $entry bin spent nep candidate
-        lappend lines [format "| %d | %.1f | %.2f | %s |" $bin $spent $nep [describe [dict get $candidate point]]]
+        lassign $entry bin current ratio worst receiver
+        lappend lines [format "| %d | %.1f | %.2f | %.2f at %s | %s | %s |" $bin $current $ratio [lindex $worst 1] [lindex $worst 0] \
+            [wake::detector::describe [dict get $receiver detector]] [wake::chain::describe [dict get $receiver chain]]]
     }
 
     set kept 0
     set reasons {}
-    foreach candidate $candidates {
+    foreach candidate [dict get $result detectors] {
         set refused [dict get $candidate refusals]
         if {[llength $refused] == 0} {
             incr kept
             continue
         }
         foreach reason $refused {
-            set kind [lindex [regexp -inline {^[a-z ]+[a-z]} $reason] 0]
-            dict incr reasons $kind
+            dict incr reasons [lindex [regexp -inline {^[a-z ]+[a-z]} $reason] 0]
         }
     }
-    lappend lines "" "## Candidates" "" "[llength $candidates] candidates, $kept within every limit. Reasons for refusal, counted once for each candidate that has them:" ""
+    lappend lines "" "## Candidates" "" "[llength [dict get $result detectors]] detector candidates, $kept within the detector's limits, of which [dict get $result short] were given chains (the best s/sigma at tt for each 2 uA of detector current at ff_hot), making [llength [dict get $result receivers]] receivers. Reasons for refusing a detector, counted once for each candidate that has them:" ""
     lappend lines "| reason | candidates |" "|---|---|"
     foreach kind [lsort [dict keys $reasons]] {
         lappend lines "| $kind | [dict get $reasons $kind] |"

@@ -32,13 +32,13 @@ proc design_device {root name} {
     error "no device $name in the design netlist"
 }
 
-# the schematic with ammeters in the pair's drains and at the top of the bias resistor
+# the schematic with ammeters in the drains of the pair and of the chain's tails, and at the top of the bias resistor
 proc metered_schematic {root} {
     set lines {}
     foreach line [split [read_text [file join $root design wakeup_fe.spice]] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
-            xm1 - xm2 {
+            xm1 - xm2 - xt1 - xt2 - xt3 - xt4 {
                 set name [lindex $words 0]
                 lappend lines "vmeter_$name [lindex $words 1] drain_$name 0" \
                     [join [lreplace $words 1 1 drain_$name]]
@@ -52,17 +52,26 @@ proc metered_schematic {root} {
     return [join $lines \n]
 }
 
-# operating point of the metered schematic under a corner header: detector and reference currents, v(det), v(vg)
+# operating point of the metered schematic under a corner header: detector, reference and tail
+# currents, v(det), v(vg), with settle low
 proc metered_deck {root header} {
-    set netlist [join [list {*}$header [metered_schematic $root] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn wakeup_fe"] \n]
+    set netlist [join [list {*}$header [metered_schematic $root] "vdd vdd 0 1.2" "xdut vdd 0 rfp rfn 0 wakeup_fe"] \n]
     set control {
         op
         let det_ua = (i(v.xdut.vmeter_xm1) + i(v.xdut.vmeter_xm2)) * 1e6
         let reference_ua = i(v.xdut.vmeter_bias) * 1e6
+        let tail1_ua = i(v.xdut.vmeter_xt1) * 1e6
+        let tail2_ua = i(v.xdut.vmeter_xt2) * 1e6
+        let tail3_ua = i(v.xdut.vmeter_xt3) * 1e6
+        let tail4_ua = i(v.xdut.vmeter_xt4) * 1e6
         let det_v = v(xdut.det)
         let vg_mv = v(xdut.vg) * 1e3
         echo "det_ua = $&det_ua"
         echo "reference_ua = $&reference_ua"
+        echo "tail1_ua = $&tail1_ua"
+        echo "tail2_ua = $&tail2_ua"
+        echo "tail3_ua = $&tail3_ua"
+        echo "tail4_ua = $&tail4_ua"
         echo "det_v = $&det_v"
         echo "vg_mv = $&vg_mv"
     }

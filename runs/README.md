@@ -312,3 +312,37 @@ The test files took 56.1 s (guard_ring.test), 23.6 s (gmid.test), 15.4 s (link.t
 The same on a clean clone at 44ea073, which adds study decks, records and documents to 87380d4, on a machine with nothing else running, ended with the same verdict, gave the rx figures of the section Short carrier burst, and took 216 s and 21.4 CPU minutes for `make test`, 178 s and 9.7 CPU minutes for `signoff run` (spec 67 s, faults 110 s), and 6.6 min and 31.1 CPU minutes in all.
 
 A separate `make test` on built tables and sizing, in the work tree of 87380d4, took 67 s of wall time and 5.8 CPU minutes for the test files alone, of which the guard ring tests took about 4. Run alone on the clone at 44ea073, the gm/ID tables took 57 s and 6.6 CPU minutes and the sizing 99 s and 9.7 CPU minutes, so these two are now the largest steps. The rx bench costs about 1 CPU minute a corner.
+
+## Baseband chain sizing
+
+Probes and checks made while the chain was sized, before the commit that landed it. Each ran ngspice on the schematic at one thread.
+
+### Tail mirrors
+
+With the first hand-sized chain (A1 40 µm / 1 µm per device on a plain twelve-finger mirror from `vg`), A1's tail node sat at 0.42 V against the bias diode's 0.198 V at tt. The sizer, which reads the tail from the tables at its own drain voltage, gave that tail 30.8 % (tt), 23.3 % (ss_cold), 31.9 % (ss_hot) and 29.1 % (ff_cold) more current than its ratio, and its predicted v(`o1p`) of 0.689 V at tt matched ngspice to the millivolt. With a cascode on `vc` at the cascode diode's density the same tail came within 0.2 % of its ratio, so every tail is cascoded.
+
+### Body effect on the pairs
+
+The pairs' sources sit 0.4 V to 0.6 V above the bulk. A 40 µm / 1 µm device (two units of four fingers) at 3.9 µA gave gm/ID of 28.3 V⁻¹ and gds/ID of 1.12 V⁻¹ at zero source-bulk voltage, and 29.1 V⁻¹ and 1.36 V⁻¹ with its source at 0.42 V. Taken from the tables alone, every stage gain of the hand-sized chain read 5 % high (A1 9.22 against 8.75 from ngspice at tt, the chain 1.7 dB high). With the pair curves swept in ngspice at raised sources, the stage gains came within 0.3 % (A1 7.94 against 7.96 at tt) and the chain within 0.15 dB at tt and ss_cold.
+
+### Node capacitance
+
+The impedance of A4's output of a sized schematic at ff_hot (NMOS band-limit capacitors of 1.005 pF from the tables at that gate voltage) held 1.081 pF, so 76 fF sat beside the capacitors in the pair's drains, the transmission gate and the resistor bodies. A single rhigh segment of 0.5 µm / 68.5 µm, driven at one end with the other grounded, showed 3.3 fF. An ac probe of a 40 µm / 2 µm device at tt gave 17 fF of gate-drain capacitance in saturation, 0.43 fF per µm of width.
+
+### Settling of the carrier burst
+
+A1's gates on `det` and `ref` slow the rx bench's rise. On the first sizing (A1 80 µm / 2 µm per device) the `det` node's -3 dB point lay at 4.3 MHz at ss_cold (37 ns), and the 100 ns burst read 3 % low. With A1 of 20 µm / 2 µm per device and a 150 ns burst, the means over 20 ns windows at ss_cold still rose by 0.10 % from 120 ns to 140 ns after the burst began, and by 0.04 % from 180 ns to 200 ns. The tail decayed with about 90 ns. Tied to a fixed source instead of `det` and `ref`, the same A1 left the rise settled within 40 ns, and with `settle` high the tail stayed as it was, so it comes from A1 and not from the compression of A2 to A4. A1's gate-drain overlap, multiplied by its gain, couples `det` to A1's outputs, and their own time constant (54 ns by the sizer's model) sets the tail. The sizer therefore holds `det` at 15 ns and A1's outputs at 35 ns, and the burst is 200 ns long.
+
+### Sized chain on the schematic
+
+`signoff sim signoff/wakeup_fe.toml rx --schematic` on the committed sizing, against the sizer's prediction in `design/sizing.csv`:
+
+| corner | chain gain (dB) | predicted | band (kHz) | predicted | settling (%) | s/σ | responsivity (V/W) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 65.51 | 65.59 | 319.8 | 304.9 | 0.0061 | 5.51 | 4864 | 32.8 |
+| ss_cold | 69.08 | 69.18 | 208.2 | 202.0 | 0.0174 | 10.06 | 7705 | 35.9 |
+| ss_hot | 60.19 | 60.25 | 308.5 | 294.6 | 0.0060 | 4.17 | 3741 | 33.1 |
+| ff_cold | 72.47 | 72.62 | 344.8 | 327.8 | 0.0055 | 8.10 | 7028 | 34.1 |
+| ff_hot | 61.88 | 61.70 | 503.8 | 470.3 | 0.0020 | 3.26 | 3078 | 30.4 |
+
+The chain gain at ss_hot lies 0.19 dB above the own row's 60 dB. The receiver chosen by the knee takes the least current within 10 % of the best s/σ at tt, and among chains of equal detector that is the one of least current that holds 60 dB, so the gain at the slowest-gain corner sits near the limit by construction.
