@@ -35,20 +35,21 @@ option klu
 let pav = 100n
 
 * null search
-* secant steps on the held drive, at most 2 nA into det each, so that no operating point drives
-* the chain far into compression; a servo loop in the netlist, or a search that started from
-* 100 nA either way, left ngspice's operating points to gmin stepping with singular matrices
-alter @vhold[dc] = 0
-op
-let output = v(xdut.outp) - v(xdut.outn)
-set previous_output = $&output
-destroy all
-let previous_drive = 0
-let drive = 20
-if $previous_output > 0
-  let drive = -20
-end
-repeat 20
+* The drive steps out from zero, at most 2 nA into det at first and twice as far at each step (up
+* to 64 nA), until the output changes sign, and then closes the bracket by secant steps, or by
+* halving where a chain compressed at both ends gives the secant no slope. No operating point
+* then drives the chain far into compression. A servo loop in the netlist, or a search that
+* started from 100 nA either way, left ngspice's operating points to gmin stepping with singular
+* matrices, and secant steps of at most 2 nA fell short on the halved loads at ff_hot.
+let drive = 0
+let limit = 2e3
+let negative = 0
+let positive = 0
+let negative_output = 0
+let positive_output = 0
+let below = 0
+let above = 0
+repeat 40
   alter @vhold[dc] = drive
   op
   let output = v(xdut.outp) - v(xdut.outn)
@@ -57,19 +58,33 @@ repeat 20
   if abs($output) < 1e-5
     break
   end
-  let slope = (($output) - ($previous_output)) / (drive - previous_drive)
-  let step = 2e3
   if $output > 0
-    let step = -2e3
+    let positive = drive
+    let positive_output = $output
+    let above = 1
+  else
+    let negative = drive
+    let negative_output = $output
+    let below = 1
   end
-  if slope > 0
-    if abs($output) / slope < 2e3
-      let step = -($output) / slope
+  if above * below > 0
+    let middle = (negative + positive) / 2
+    let secant = negative - negative_output * (positive - negative) / (positive_output - negative_output)
+    let drive = middle
+    if abs(secant - middle) < 0.4 * abs(positive - negative)
+      let drive = secant
+    end
+  else
+    if above > 0
+      let drive = drive - limit
+    else
+      let drive = drive + limit
+    end
+    let limit = limit * 2
+    if limit > 64e3
+      let limit = 64e3
     end
   end
-  let previous_drive = drive
-  set previous_output = $output
-  let drive = drive + step
 end
 alter @vhold[dc] = drive
 

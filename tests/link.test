@@ -629,6 +629,15 @@ test link-rx-null-planted {the null search takes up 10 nA planted into ref at tt
         [expr {abs([dict get $values chain_gain_db] - [dict get $rxValues chain_gain_db]) < 0.05}]
 } -result {1 1 1}
 
+test link-rx-null-planted-far {the null search reaches 80 nA planted into ref at tt, past twenty steps of 2 nA} -body {
+    if {$rxError ne ""} { error $rxError }
+    set values [wake::ngspice::run [file join $work null_far_tt] \
+        [join [list {*}$typical $rxNetlist "iplant 0 xdut.ref dc 80n"] \n] [without_transients $rxControl] \
+        -title "null search with 80 nA into ref at tt"]
+    puts [format "null at tt with 80 nA into ref: %.3g mV, %.4f nA into det" [dict get $values null_mv] [dict get $values null_na]]
+    list [expr {abs([dict get $values null_mv]) < 0.01}] [close_to [dict get $values null_na] 80 0.01]
+} -result {1 1}
+
 test link-square-law-rx-tt {square law with g_m2nd from an operating point against the rx bench at tt, within 10 %} -body {
     if {$rxError ne ""} { error $rxError }
     set values [wake::ngspice::run [file join $work square_tt] $squareNetlist $squareControl \

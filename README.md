@@ -163,7 +163,7 @@ The dc bench takes the detector current from a copy of the `det` load, the refer
 
 Responsivity is the rise of the mean of v(`ref`) − v(`det`) over the last 40 ns of a burst of -40 dBm available power from its quiet operating point, divided by that power. A1's gates on `det` and `ref` slow that rise, and their gate-drain overlap couples `det` to A1's outputs, whose own time constant leaves a slow tail, so a burst from the quiet state needed over 200 ns to settle on the extraction (Runs, section Baseband chain sizing). The deck therefore runs the 24.5 MHz short form first (500 ns, mean over the last five periods), finds the rise per nanoampere drawn from `det` from two operating points, and starts the 2.45 GHz transient with that rise's current drawn from `det` by a bench source (`preset_na`). At the end of a 5 ns lead-in the source is switched off as the carrier starts, so that only the short form's error and a short dip are left to settle. `responsivity_off_vpw` is the drift over the lead-in, which the own row carrier_off holds within ±10 V/W. `settling_pct` is the rise over the burst's last 20 ns against the 20 ns before, as a share of the whole rise, and the own row burst_settling holds it within ±0.05 %. The sizer holds `det`'s time constant at 15 ns and that of A1's outputs at 25 ns, so that a 100 ns burst settles. The transients run under the KLU solver, which halved their CPU time with the same figures at tt and ff_hot (Runs, section Solver levers of the rx bench), and the ac and noise runs under Sparse, because ngspice 45 has no `.noise` under KLU.
 
-The extracted cell idles with 0.16 mV to 0.48 mV between `ref` and `det`, which the chain's 60 dB would turn into a compressed A4. Before any analysis the deck therefore searches for the bench current into `det` that nulls v(`outp`) − v(`outn`), and holds it for every analysis through 1 TΩ from an ideal source. The search takes secant steps of at most 2 nA, so that no operating point drives the chain far into compression, and stops below 10 µV or after 20 steps. The held current is pure DC, so it does not act on the gain or the noise. A servo loop in the netlist was tried first and was dropped, because its operating point needed gmin stepping with singular matrices and, under Sparse at ss_cold, fell back to a transient operating point that stopped 0.3 mV off the null. `settle` is tied low.
+The extracted cell idles with 0.16 mV to 0.48 mV between `ref` and `det`, which the chain's 60 dB would turn into a compressed A4. Before any analysis the deck therefore searches for the bench current into `det` that nulls v(`outp`) − v(`outn`), and holds it for every analysis through 1 TΩ from an ideal source. The search steps out from zero by 2 nA, doubling each step up to 64 nA, until the output changes sign, then closes the bracket by secant steps, or by halving where the chain is compressed at both ends, so that no operating point drives the chain far into compression. It stops below 10 µV or after 40 steps. Steps of at most 2 nA, as first tried, fell short of the halved loads of the fault load_halved at ff_hot, which need about 45 nA. The held current is pure DC, so it does not act on the gain or the noise. A servo loop in the netlist was tried first and was dropped, because its operating point needed gmin stepping with singular matrices and, under Sparse at ss_cold, fell back to a transient operating point that stopped 0.3 mV off the null. `settle` is tied low.
 
 For the noise figures the deck injects an AC test current into `det` and takes the gain A(f) = (v(`outp`) − v(`outn`)) / (v(`det`) − v(`ref`)), whose value at 10 kHz is `chain_gain_db`, and runs `.noise` on v(`outp`, `outn`). Both sweeps take 50 points a decade over whole decades, because ac and noise place the points of any other decade sweep at different frequencies. The post script reads both spectra and the responsivity from the run folder.
 
