@@ -46,17 +46,17 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
      - weakens chain gain at hot corners
      - Every pair and tail keeps 4 U_T or more at every corner, shown in the sizer's headroom table. The gain is spread over four stages.
-     - ``todo:sizer``, ``todo:baseband``
+     - The chain's sizer refuses a candidate whose pair, cascode or tail falls under 4 U_T (or its v_dsat) at any corner, with the whole offset-loop tail on one detector load, and the report prints the table. The test ``chain-headroom-ff_hot`` holds its 17 entries within 10 % of an operating point of the schematic at ff_hot with that tail drawn from ``det`` and ``ref``, the worst at -5.0 %. After extraction with wire resistance A1 gave 16.9 dB at tt and the chain 62.03 dB at ff_hot in the CI run at d06659a (Runs, section CI run at d06659a).
    * - R8
      - The -40 dBm step at ``det`` was 0.175 mV at tt and 0.097 mV at ff_hot, so a threshold of 0.1 mV at ``det`` exceeded half the step and the latch saw only 3 to 4 times its offset.
      - breaks wake
      - The threshold is set at the latch input (V_th = 30 mV), δ = V_th / A stays below s/2 at every corner, and the chain gain is at least 60 dB at the worst corner.
-     - ``todo:sizer``, ``wakeup_fe:spec:wake``
+     - The chain's sizer refuses a chain under 60 dB at any corner (tests ``chain-refusals-gain_under`` to ``chain-refusals-gain_least_exchanged``), and its gain is held within 10 % of ac runs of the schematic at tt and ff_hot (``chain-gain-tt``, ``chain-gain-ff_hot``). The own row chain_gain holds the extracted cell at 60 dB or more at every corner, 60.14 dB (ss_hot) to 72.63 dB (ff_cold) in the CI run at d06659a. The threshold and δ wait for the offset loop (``todo:offset-loop``, ``wakeup_fe:spec:wake``).
    * - R9
      - A co-simulation at 245 MHz takes 18 minutes, and four of them with settling exceed the CI time limit on two cores.
      - breaks the CI time limit
      - The co-simulations run at 24.5 MHz. The rx bench prints the responsivity at 24.5 MHz (``responsivity_short_vpw``) beside the one at 2.45 GHz, and each issue records the measured CI time.
-     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores. The rx bench now holds one 2.45 GHz transient of 110 ns per corner under the KLU solver, which gave every figure of the two 500 ns transients of dbee75c within 0.011 % (Runs, sections Short carrier burst and Solver levers of the rx bench). The CI run at 87380d4 took 6.8 min of wall time and 33.4 CPU minutes on 8 cores, with the spec check at 63 s and the faults at 114 s, against 41.9 min and 148 CPU minutes at dbee75c (Runs, section CI runs at 87380d4 and 44ea073).
+     - rx bench and the short_form row, and the CI time of each issue. The CI run at a2f5abc gave the short form within 0.4 % at every corner and took 3.9 min on 8 cores. The rx bench now holds one 2.45 GHz transient of 110 ns per corner under the KLU solver, which gave every figure of the two 500 ns transients of dbee75c within 0.011 % (Runs, sections Short carrier burst and Solver levers of the rx bench). The CI run at 87380d4 took 6.8 min of wall time and 33.4 CPU minutes on 8 cores, with the spec check at 63 s and the faults at 114 s, against 41.9 min and 148 CPU minutes at dbee75c (Runs, section CI runs at 87380d4 and 44ea073). With the chain on ``det`` and ``ref`` the rx bench runs the short form first and starts a 100 ns burst at 2.45 GHz from the short form's rise (Runs, section Carrier preset), and the CI run at d06659a took 15.3 min of wall time and 63.9 CPU minutes on 8 cores, with the short form within 0.32 % to 1.00 % of the 2.45 GHz responsivity (Runs, section CI run at d06659a).
    * - R10
      - Flicker noise dominates NEP at the low end of the band. The stretch sensitivity needs about 38 µA per pair, while the 50 µA stretch current needs 27 µA or less in all at tt.
      - breaks the stretch rows
@@ -131,7 +131,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The extracted detector idles at v(``ref``) − v(``det``) of 0.16 mV to 0.48 mV with no mismatch, which 60 dB of chain gain turns into 0.16 V to 0.48 V at the output, where A4 is compressed by 2 dB to 7 dB.
      - fails the chain gain row on a correct design
      - The rx bench places the chain output at the idle level, -V_th, with a bench servo on the integrator's nets (crossover below 10 Hz, through 1 TΩ or more), or with a bench current into ``det`` before the loop exists, and takes gain and noise there.
-     - ``todo:baseband`` (the chain_gain row at five corners)
+     - The rx bench finds and holds the bench current into ``det`` that nulls the chain output before any analysis, and its post script fails where the output lies more than 0.1 mV off the null. The tests ``link-rx-null-planted`` and ``link-rx-null-planted-far`` hold the search to 10 nA and 80 nA planted into ``ref`` at tt. In the CI run at d06659a the search held 5.6 nA (ss_cold) to 36.1 nA (ff_hot), and 45 nA on the halved loads of ``load_halved`` at ff_hot, and the chain_gain row held at every corner. The servo on the integrator's nets waits for the loop (``todo:offset-loop``).
    * - U3
      - When ``settle`` falls the hold still holds the low-gain value, about one V_th from the full-gain target. A transfer right after it left 0.20 δ after two transfers, moved the idle by 0.25 δ to 0.47 δ, and made a 1.1 kHz corner read 0.69 kHz.
      - loop_residual and loop_corner fail or pass at random

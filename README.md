@@ -36,9 +36,11 @@ All devices of the detector, replica, bias diode and cascodes sit in one array o
 | band limit | NMOS capacitors | two units of 5 µm / 8 µm on each output | gates on `outp` and `outn` |
 | | inverter | 1 µm and 2 µm / 0.13 µm | from `settle` to `settle_n` |
 
-Each stage is an NMOS pair with rhigh loads, DC-coupled to the next, so the gain from v(`det`) − v(`ref`) to v(`outp`) − v(`outn`) is positive and a carrier drives the output negative. Every tail mirrors the detector's bias diode MB, with MB's finger width and length, under a cascode whose gate is on `vc`. The cascode has the fingers that bring it nearest the current density of the cascode diode MCB, so the tail's drain sits near MB's own drain voltage `vg` and the ratio holds at every corner, as the detector pair's does. A plain mirror from `vg` would put the tail's drain about 0.2 V above MB's, and the sizer gave such a tail 23 % to 32 % more current than its ratio (Runs, section Baseband chain sizing). A2 to A4 carry two tail fingers under one cascode finger, twice MCB's density, which leaves their tails 2.7 % (ss_cold) to 5.6 % (ff_hot) above their ratio in the sizing. The drop across each load is the tail current times an rhigh resistance, and the tail current is the reference current through R_B, so the drop follows the supply less `vc` and not the rhigh corner.
+Each stage is an NMOS pair with rhigh loads, DC-coupled to the next, so the gain from v(`det`) − v(`ref`) to v(`outp`) − v(`outn`) is positive and a carrier drives the output negative. Every tail mirrors the detector's bias diode MB, with MB's finger width and length, under a cascode whose gate is on `vc`. The cascode has the fingers that bring it nearest the current density of the cascode diode MCB, so the tail's drain sits near MB's own drain voltage `vg` and the ratio holds at every corner, as the detector pair's does. A plain mirror from `vg` would put the tail's drain about 0.2 V above MB's, and the sizer gave such a tail 23 % to 32 % more current than its ratio (Runs, section Baseband chain sizing). A2 to A4 carry two tail fingers under one cascode finger, twice MCB's density, which leaves their tails 2.7 % (ss_cold) to 5.6 % (ff_hot) above their ratio in the sizing and 3.3 % to 9.0 % on the extraction in the CI run at d06659a (Runs, section CI run at d06659a). The own rows tail1_mirror to tail4_mirror hold each tail within ±10 %. The drop across each load is the tail current times an rhigh resistance, and the tail current is the reference current through R_B, so the drop follows the supply less `vc` and not the rhigh corner.
 
 With `settle` high, the transmission gates of A2, A3 and A4 close and join two shunt segments across each stage's outputs. The shunt and the loads are segments of one size, so each stage's gain falls by a ratio of like resistors, which tracks over the corners, and the outputs' common-mode voltage does not move. The pair's output resistance and the gate's on-resistance (under 1 kΩ) move the ratio a little from the resistor ratio, and the sizer predicts it. The band is limited by NMOS capacitors on A4's outputs, which A4 drives, so their gate leakage is supplied by the stage.
+
+On the extraction with wire resistance the chain gave 60.14 dB (ss_hot) to 72.63 dB (ff_cold) at 10 kHz, a band of 158 kHz (ss_cold) to 418 kHz (ff_hot) and s/σ of 3.39 (ff_hot) to 10.68 (ss_cold), with the whole cell drawing 23.1 µA to 76.3 µA (Runs, section CI run at d06659a). The own row chain_gain holds 60 dB at every corner. The margin at ss_hot is 0.14 dB, because the receiver's choice takes the least current, and among chains on one detector that is the one with the least gain that holds 60 dB. The bands lie 22 % to 27 % under the sizer's, whose capacitance allowance comes from the schematic and leaves out the layout's wiring on the stage outputs (`todo:chain-band-extraction`).
 
 ### Layout
 

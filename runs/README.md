@@ -336,3 +336,35 @@ A1's gates on `det` and `ref` slow the rx bench's rise. On the first sizing (A1 
 ### Carrier preset
 
 On the extraction with wire resistance of the chain as committed at 344f0db, a 200 ns burst from the quiet state still rose by 0.12 % over its last 20 ns at ss_cold (burst_settling missed at three corners), and the rx bench took 32 CPU minutes at five corners. The bench now runs the 24.5 MHz short form first and starts the 2.45 GHz transient with the short form's rise drawn from `det` as a bench current, which is switched off as the carrier starts. At ss_cold on the same extraction, v(`ref`) − v(`det`) then dipped from 777.4 µV to 692.9 µV within 2 ns of the burst's start and recovered to 768.0 µV at 45 ns, 770.6 µV at 85 ns and 770.8 µV at 120 ns (means over 2 ns), so the 20 ns windows ending at 85 ns and 105 ns after the lead-in differ by about 0.02 %. A 100 ns burst after a 5 ns lead-in was kept. The 24.5 MHz short form read 777.4 µV, 0.9 % above the settled 2.45 GHz rise.
+
+## CI run at d06659a
+
+`.ci/run` on a clean clone of d06659a with an empty HOME, on a machine with 8 cores: SIGNOFF OPEN, with lock, rebuilt, drc, lvs, pex and faults (2 of 2) passed and the open rows as listed in `signoff/pending`.
+
+| step | wall | CPU |
+|---|---|---|
+| `make test` (tables 49 s, sizing 125 s, layout, 443 tests with 5 listed misses) | 233 s | 24.5 min |
+| `make` | 0 s | 0 min |
+| signoff (drc 14 s, lvs 2 s, pex 6 s, spec 272 s, faults 410 s) | 684 s | 39.4 min |
+| whole run | 15.3 min | 63.9 min |
+
+The sizing chose detector devices of 80 µm / 0.7 µm at 7.5 µA at tt, A1 of 20 µm / 2 µm per device on four tail fingers and A2 to A4 of 10 µm / 1 µm on two, by the knee rule: no receiver reached the s/σ of 9.75 at tt, the best within 187.7 µA was 5.89 at 89.5 µA, and the point takes 75.4 µA at ff_hot with 5.51. Its front held 13 receivers at two steps of 10 µA, because the limit of 25 ns on A1's outputs refuses most chains with 60 dB at ss_hot. The same sizing with a limit of 40 ns (outside CI, in a copy of the tree) held 26 receivers at seven steps from 45.0 µA (s/σ 3.97) to 141.1 µA (6.20), chose the same detector with A1 of 30 µm / 1 µm per device, and predicted 61.0 dB at ss_hot, but 14.4 ns on `det` at ss_cold, where the dip at the burst's start would need a longer burst than 100 ns.
+
+Figures on the extraction with wire resistance, against the prediction in `design/sizing.csv`:
+
+| corner | responsivity (V/W) | model error (%) | chain gain (dB) | predicted | band (kHz) | predicted | s/σ | predicted | NEP (pW/√Hz) | idd (µA) | settling (%) | short form (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4832 | -0.84 | 65.45 | 65.45 | 253.8 | 335.6 | 5.80 | 5.51 | 31.6 | 42.6 | 0.023 | 0.62 |
+| ss_cold | 7612 | -2.55 | 69.08 | 69.10 | 157.8 | 216.9 | 10.68 | 10.13 | 20.0 | 23.1 | 0.037 | 0.90 |
+| ss_hot | 3725 | -0.22 | 60.14 | 60.14 | 247.8 | 325.4 | 4.38 | 4.12 | 42.4 | 39.5 | 0.030 | 0.32 |
+| ff_cold | 6957 | -1.20 | 72.63 | 72.65 | 265.0 | 359.6 | 8.55 | 8.18 | 21.0 | 47.4 | 0.017 | 1.00 |
+| ff_hot | 3065 | +4.67 | 62.03 | 61.80 | 417.8 | 532.5 | 3.39 | 3.19 | 46.9 | 76.3 | 0.015 | 0.56 |
+
+The tails' mirror errors were +0.6 % to +1.9 % for A1 and +3.3 % (ss_cold) to +9.0 % (ff_hot) for A2 to A4, whose single cascode finger runs at half the cascode diode's density, and the detector's +0.8 % to +2.6 %. The null search held 5.6 nA (ss_cold) to 36.1 nA (ff_hot) into `det`. The extracted bands lie 22 % to 27 % under the sizer's, which takes 75 fF on each stage output from the schematic and none of the layout's wiring. `load_halved` was caught at every corner by responsivity_model, -45.3 % (ff_hot) to -50.2 % (ss_cold).
+
+CPU time of each bench and corner, from `signoff sim` on the same extraction (the figures include about 13 s of signoff's own work, which is most of the dc bench's):
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| rx | 254 s | 270 s | 239 s | 272 s | 217 s |
+| dc | 14 s | 15 s | 14 s | 16 s | 13 s |
