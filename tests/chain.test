@@ -378,4 +378,13 @@ foreach {name message} [list \
     } -returnCodes error -result [format $message $path]
 }
 
+test chain-infeasible-outside {a candidate outside the grids is passed over} -body {
+    list [wake::chain::infeasible "current density 1.2e-07 A/um lies outside the chain's pair curves, 1.4e-07 to 3e-05 A/um"] \
+        [wake::chain::infeasible "a load of 900 kohm needs 2 segments of 95.5 um, outside 3 um to 80 um"]
+} -result {{} {}}
+
+test chain-infeasible-other {any other error of a candidate stops the sizing} -body {
+    wake::chain::infeasible {can't read "gain": no such variable}
+} -returnCodes error -result {can't read "gain": no such variable}
+
 cleanupTests

@@ -515,6 +515,14 @@ proc wake::chain::contexts {data shapes detector figures} {
     return $result
 }
 
+# A candidate whose load or current density lies outside the grids is passed over; any other
+# error stops the sizing, so that a fault in the model never thins the candidates unseen.
+proc wake::chain::infeasible {message} {
+    if {![regexp {lies outside|, outside } $message]} {
+        error $message
+    }
+}
+
 # A1 alone at every corner, at the nominal det and at the lowest
 proc wake::chain::first_options {contexts} {
     variable firstLengths
@@ -542,7 +550,10 @@ proc wake::chain::first_options {contexts} {
                         dict for {corner context} $contexts {
                             dict set option $corner [first_at $option $context]
                         }
-                    }]} continue
+                    } message]} {
+                        infeasible $message
+                        continue
+                    }
                     lappend result $option
                 }
             }
@@ -611,7 +622,10 @@ proc wake::chain::stage_options {contexts} {
                         dict for {corner context} $contexts {
                             dict set option $corner [stage_alone $option $context]
                         }
-                    }]} continue
+                    } message]} {
+                        infeasible $message
+                        continue
+                    }
                     lappend result $option
                 }
             }
@@ -800,7 +814,10 @@ proc wake::chain::size_for {data shapes detector figures} {
         foreach key {stage_length stage_fingers stage_tail cascode_fingers stage_load capacitors} {
             dict set point $key [dict get $option $key]
         }
-        if {[catch {evaluate $point $contexts} outcome]} continue
+        if {[catch {evaluate $point $contexts} outcome]} {
+            infeasible $outcome
+            continue
+        }
         lassign $outcome point chainFigures refused
         if {[llength $refused] > 0} continue
         lappend result [dict create point $point figures $chainFigures]
