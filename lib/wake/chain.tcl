@@ -303,13 +303,10 @@ proc wake::chain::operate {point corner context} {
     variable shuntSegments
     variable segmentWidth
     variable wiring
-    variable capacitorSize
     variable noiseLow
-    variable ::wake::sizer::supply
     variable ::wake::sizer::boltzmann
     variable ::wake::sizer::charge
     variable ::wake::sizer::corners
-    variable ::wake::detector::cascodeLength
     set record [dict get $context record]
     set shapes [dict get $context shapes]
     set detector [dict get $context detector]
@@ -317,13 +314,9 @@ proc wake::chain::operate {point corner context} {
     set kelvin [expr {[dict get $corners $corner temp] + 273.15}]
     set thermal [expr {$boltzmann * $kelvin / $charge}]
     set unit [expr {4 * $thermal}]
-    set vg [expr {[dict get $figures vg_mv] / 1e3}]
-    set vc [expr {[dict get $figures vc_mv] / 1e3}]
     set reference [expr {[dict get $figures reference_ua] * 1e-6}]
     set perFinger [expr {$reference / (2.0 * [dict get $detector fingers])}]
     set detectorFinger [dict get $detector finger]
-    set tailCurve [dict get $context tail]
-    set cascodeCurve [dict get $context cascode]
 
     set firstLoad [expr {$firstSegments * [rhigh $record $segmentWidth [dict get $point first_load]]}]
     set stageLoad [expr {$stageSegments * [rhigh $record $segmentWidth [dict get $point stage_load]]}]
@@ -398,21 +391,9 @@ proc wake::chain::operate {point corner context} {
     set firstTau [expr {1.0 / (2 * acos(-1) * [lindex $poles 1])}]
 
     # noise referred to det - ref, as A/f + B
-    set fit {{stage} {
-        set a [expr {([dict get $stage noise10] - [dict get $stage noise100]) / (1e-4 - 1e-5)}]
-        return [list $a [expr {[dict get $stage noise100] - $a * 1e-5}]]
-    }}
-    lassign [apply $fit $first] firstFlicker firstWhite
-    lassign [apply $fit [lindex $stages 0]] secondFlicker secondWhite
-    set gm1 [dict get $first gm]
-    set gm2 [dict get [lindex $stages 0] gm]
-    set g1 [lindex $gains 0]
-    set flicker [expr {2 * $firstFlicker / $gm1 ** 2 + 2 * $secondFlicker / ($gm2 * $g1) ** 2}]
-    set white [expr {2 * ($firstWhite + 4 * $boltzmann * $kelvin / $firstLoad) / $gm1 ** 2 \
-        + 2 * ($secondWhite + 4 * $boltzmann * $kelvin / $stageLoad) / ($gm2 * $g1) ** 2}]
-    set chainNoise [expr {$flicker * log($limit / $noiseLow) + $white * ($limit - $noiseLow)}]
-    set detectorNoise [expr {[dict get $figures flicker_v2] * log($limit / $noiseLow) \
-        + [dict get $figures white_v2] * ($limit - $noiseLow)}]
+    lassign [noise_density $first $firstLoad $second $stageLoad $firstGain $kelvin] flicker white
+    set chainNoise [noise_power $flicker $white $noiseLow $limit]
+    set detectorNoise [noise_power [dict get $figures flicker_v2] [dict get $figures white_v2] $noiseLow $limit]
 
     # headroom with the offset-loop tail on a detector load
     lassign [dict get $results lowest] first stages
@@ -768,9 +749,9 @@ proc wake::chain::size_for {data shapes detector figures} {
                 set limit [dict get $stage pole]
                 set values [dict get $contexts $corner figures]
                 set kelvin [expr {[dict get $corners $corner temp] + 273.15}]
-                set chain [noise $nominal [dict get $one load] $stage $g1 $kelvin $limit]
-                set detectorNoise [expr {[dict get $values flicker_v2] * log($limit / $noiseLow) \
-                    + [dict get $values white_v2] * ($limit - $noiseLow)}]
+                lassign [noise_density $nominal [dict get $one load] $stage [dict get $stage load] $g1 $kelvin] flicker white
+                set chain [noise_power $flicker $white $noiseLow $limit]
+                set detectorNoise [noise_power [dict get $values flicker_v2] [dict get $values white_v2] $noiseLow $limit]
                 if {$chain > $noiseShare * $detectorNoise} {
                     set usable 0
                     break
@@ -826,22 +807,17 @@ proc wake::chain::size_for {data shapes detector figures} {
     return $result
 }
 
-# chain noise power referred to det - ref from 1 kHz to a band limit
-proc wake::chain::noise {first firstLoad stage g1 kelvin limit} {
-    variable noiseLow
+# noise density of A1's and A2's pairs and loads referred to det - ref, as A/f + B
+proc wake::chain::noise_density {first firstLoad second secondLoad g1 kelvin} {
     variable ::wake::sizer::boltzmann
-    set fit {{stage} {
-        set a [expr {([dict get $stage noise10] - [dict get $stage noise100]) / (1e-4 - 1e-5)}]
-        return [list $a [expr {[dict get $stage noise100] - $a * 1e-5}]]
-    }}
-    lassign [apply $fit $first] firstFlicker firstWhite
-    lassign [apply $fit $stage] secondFlicker secondWhite
+    lassign [flicker_fit [dict get $first noise10] [dict get $first noise100]] firstFlicker firstWhite
+    lassign [flicker_fit [dict get $second noise10] [dict get $second noise100]] secondFlicker secondWhite
     set gm1 [dict get $first gm]
-    set gm2 [dict get $stage gm]
+    set gm2 [dict get $second gm]
     set flicker [expr {2 * $firstFlicker / $gm1 ** 2 + 2 * $secondFlicker / ($gm2 * $g1) ** 2}]
     set white [expr {2 * ($firstWhite + 4 * $boltzmann * $kelvin / $firstLoad) / $gm1 ** 2 \
-        + 2 * ($secondWhite + 4 * $boltzmann * $kelvin / [dict get $stage load]) / ($gm2 * $g1) ** 2}]
-    return [expr {$flicker * log($limit / $noiseLow) + $white * ($limit - $noiseLow)}]
+        + 2 * ($secondWhite + 4 * $boltzmann * $kelvin / $secondLoad) / ($gm2 * $g1) ** 2}]
+    return [list $flicker $white]
 }
 
 # exact figures at every corner, with the capacitor count that puts the band at tt nearest its

@@ -184,12 +184,8 @@ proc wake::detector::operate {point corner record curves} {
     set responsivity [wake::link::responsivity $transfer [list [list $gm2 $rms] [list $gm2 $rms]] $power]
 
     # output noise of det - ref: four pair devices, two cascodes, two loads
-    set spectrum {{record} {
-        set a [expr {([dict get $record noise_10k] - [dict get $record noise_100k]) / (1e-4 - 1e-5)}]
-        return [list $a [expr {[dict get $record noise_100k] - $a * 1e-5}]]
-    }}
-    lassign [apply $spectrum $pair] pairFlicker pairWhite
-    lassign [apply $spectrum $cascode] cascodeFlicker cascodeWhite
+    lassign [flicker_fit [dict get $pair noise_10k] [dict get $pair noise_100k]] pairFlicker pairWhite
+    lassign [flicker_fit [dict get $cascode noise_10k] [dict get $cascode noise_100k]] cascodeFlicker cascodeWhite
     set leak [expr {($shunt / ($entry + $shunt)) ** 2}]
     set flicker [expr {$transfer ** 2 * (4 * $pairFlicker + 2 * $leak * $cascodeFlicker)}]
     set white [expr {$transfer ** 2 * (4 * $pairWhite + 2 * $leak * $cascodeWhite) \

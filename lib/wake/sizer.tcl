@@ -417,6 +417,17 @@ proc wake::sizer::read_csv {path} {
     return $result
 }
 
+# noise of the form A/f + B through the tables' densities at 10 kHz and 100 kHz
+proc wake::sizer::flicker_fit {at10k at100k} {
+    set a [expr {($at10k - $at100k) / (1e-4 - 1e-5)}]
+    return [list $a [expr {$at100k - $a * 1e-5}]]
+}
+
+# power of A/f + B from one frequency to another
+proc wake::sizer::noise_power {flicker white low high} {
+    return [expr {$flicker * log($high / $low) + $white * ($high - $low)}]
+}
+
 # s/sigma that both threshold margins need at tt
 proc wake::sizer::needed_ratio {} {
     variable margin
@@ -536,7 +547,7 @@ proc wake::sizer::short_list {candidates {step 2}} {
     foreach candidate $candidates {
         if {[llength [dict get $candidate refusals]] > 0} continue
         set tt [dict get $candidate figures tt]
-        set noise [expr {[dict get $tt flicker_v2] * log($shortBand / 1e3) + [dict get $tt white_v2] * ($shortBand - 1e3)}]
+        set noise [noise_power [dict get $tt flicker_v2] [dict get $tt white_v2] 1e3 $shortBand]
         set ratio [expr {[dict get $tt responsivity_vpw] * $power / sqrt($noise)}]
         set bin [expr {int([dict get $candidate figures ff_hot idd_ua] / $step)}]
         dict lappend bins $bin [list $ratio $candidate]
