@@ -46,7 +46,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
      - weakens chain gain at hot corners
      - Every pair and tail keeps 4 U_T or more at every corner, shown in the sizer's headroom table. The gain is spread over four stages.
-     - The chain's sizer refuses a candidate whose pair, cascode or tail falls under 4 U_T (or its v_dsat) at any corner, with the whole offset-loop tail on one detector load, and the report prints the table. The test ``chain-headroom-ff_hot`` holds its 17 entries within 10 % of an operating point of the schematic at ff_hot with that tail drawn from ``det`` and ``ref``, the worst at -5.0 %. After extraction with wire resistance A1 gave 16.9 dB at tt and the chain 62.03 dB at ff_hot in the CI run at d06659a (Runs, section CI run at d06659a).
+     - The chain's sizer refuses a candidate whose pair, cascode or tail falls under 4 U_T (or its v_dsat) at any corner, with the whole offset-loop tail on one detector load, and the report prints the table. The test ``chain-headroom-ff_hot`` holds its 17 entries within 10 % of an operating point of the schematic at ff_hot with that tail drawn from ``det`` and ``ref``, the worst at -5.0 %. The sizer predicts 16.90 dB for A1 at tt against 16.93 dB on the schematic in ``chain-stages-tt``, and the extracted chain gave 62.03 dB at ff_hot in the CI run at d06659a (Runs, section CI run at d06659a).
    * - R8
      - The -40 dBm step at ``det`` was 0.175 mV at tt and 0.097 mV at ff_hot, so a threshold of 0.1 mV at ``det`` exceeded half the step and the latch saw only 3 to 4 times its offset.
      - breaks wake

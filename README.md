@@ -118,7 +118,7 @@ The prediction is compared with signoff's rx bench by the spec row responsivity_
 
 A chain candidate is A1's length (0.5 µm, 1 µm or 2 µm), its fingers per unit (2 to 8, two units per device, of the detector's finger width, because A1 shares the detector's array), its tail in fingers of the bias diode (4 to 20) and its load drop at tt (0.3 V or 0.4 V), with A2 to A4 sharing one length (0.5 µm to 2 µm), one or two 5 µm fingers per unit, a tail of 2 to 6 fingers and a drop of 0.3 V to 0.5 V. A drop becomes a load segment length, 0.5 µm wide and rounded to 0.5 µm. Each cascode has the fingers that bring it nearest the cascode diode's current density. The band-limit capacitors take the count of 5 µm / 8 µm units that puts the band at tt nearest 300 kHz while every corner stays at or above 200 kHz.
 
-The pair devices sit with their sources 0.3 V to 0.6 V above the bulk, where the tables, swept at zero source-bulk voltage, read g_ds about 20 % low at the same current. The sizer therefore sweeps each pair geometry once per corner in ngspice with the source raised to 0 V, 0.2 V, 0.4 V and 0.6 V and the drain 0.1 V to 0.6 V above it, and takes gm/ID and gds/ID from these curves, and the capacitance, noise and v_dsat from the tables. At every corner, from the detector's own `vg`, `vc`, `det` and reference current:
+The pair devices sit with their sources 0.3 V to 0.6 V above the bulk, where the tables, swept at zero source-bulk voltage, read g_ds about 20 % low at the same current (Runs, section Baseband chain sizing). The sizer therefore sweeps each pair geometry once per corner in ngspice with the source raised to 0 V, 0.2 V, 0.4 V and 0.6 V and the drain 0.1 V to 0.6 V above it, and takes gm/ID and gds/ID from these curves, and the capacitance, noise and v_dsat from the tables. At every corner, from the detector's own `vg`, `vc`, `det` and reference current:
 
 - each tail current is the bias diode's current density at the tail's drain voltage, found with the cascode's gate voltage from its diode curve and body effect;
 - each pair's source follows from its input's common-mode voltage and its gate-source voltage at its current density and source voltage, and each stage's gain is g_m·(R_L ∥ 1/g_ds);

@@ -327,7 +327,7 @@ The pairs' sources sit 0.4 V to 0.6 V above the bulk. A 40 µm / 1 µm device (t
 
 ### Node capacitance
 
-The impedance of A4's output of a sized schematic at ff_hot (NMOS band-limit capacitors of 1.005 pF from the tables at that gate voltage) held 1.081 pF, so 76 fF sat beside the capacitors in the pair's drains, the transmission gate and the resistor bodies. A single rhigh segment of 0.5 µm / 68.5 µm, driven at one end with the other grounded, showed 3.3 fF. An ac probe of a 40 µm / 2 µm device at tt gave 17 fF of gate-drain capacitance in saturation, 0.43 fF per µm of width.
+The impedance of A4's output of a sized schematic at ff_hot (NMOS band-limit capacitors of 1.005 pF from the tables at that gate voltage) held 1.081 pF, so 76 fF sat beside the capacitors in the pair's drains, the transmission gate and the resistor bodies. A single rhigh segment of 0.5 µm / 68.5 µm, driven at one end with the other grounded, showed 3.3 fF. An ac probe of a 40 µm / 2 µm device at tt gave 17 fF of gate-drain capacitance in saturation, 0.43 fF per µm of width. On an intermediate sizing (A1 of 20 µm / 2 µm per device on eight tail fingers), the -3 dB point of `det`'s impedance on the schematic at tt gave 7.60 ns, and a current driven across A1's outputs saw 128.6 kΩ a side and about 109 fF at 11.3 MHz. The sizer's 55 fF on `det` is the allowance that brings its model to those 7.6 ns, and the 20 fF on A1's outputs is an estimate for two load segments and no gate, which the later check in `tests/chain.test` holds within 8.2 % at tt (CI run at d06659a).
 
 ### Settling of the carrier burst
 
