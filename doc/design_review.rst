@@ -16,7 +16,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - With A_OF tied to the A1 loads, A1 sees the whole detector offset. Two microamperes of A_OF covered ±18 mV (ss_cold) to ±30 mV (ff_hot) at ``det`` against a mismatch sigma of 11 mV to 13 mV, and 5 of 40 samples at tt clipped the chain.
      - breaks the offset row and the ``loop_open`` fault
      - A_OF drains go to ``det`` and ``ref``. The range, A_OF tail current times R_L, must cover ±60 mV at ss_cold (about 3 µA at tt). A_OF is source-degenerated for noise.
-     - ``todo:offset-loop``, ``wakeup_fe:spec:offset``
+     - The loop's sizing on the branch offset-loop gives A_OF a range of 68.3 mV at ss_cold and refuses a range under 60 mV (test ``loop-refusals-range`` of ``tests/loop.test``). The loop is not yet in the cell (Runs, section Offset loop study), so ``todo:offset-loop`` and ``wakeup_fe:spec:offset`` hold it.
    * - R2
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
@@ -36,12 +36,12 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A minimum NMOS leaks 1.6 nA at zero gate voltage at ff_hot, so the integrator's 57 pA NMOS divider branch carried 1.63 nA and opened the loop.
      - breaks offset at ff_hot
      - Division only in PMOS mirrors, every NMOS at 20 nA or more at ff_hot, diode-connected devices at 4 U_T or more. A switched-capacitor integrator is the fallback.
-     - The tables carry the drain current at zero gate voltage per finger width (``ioff_a_per_um``) at every drain voltage. The test ``gmid-leakage`` holds it within 10 % of an operating point of a 0.15 µm / 0.13 µm NMOS at ff, 85 °C, which gave 0.37 nA at 0.6 V and 0.50 nA at 1.2 V in the CI run at c8cb63b. ``todo:offset-loop``.
+     - The loop's sizing on the branch offset-loop reports the leakage of the integrator's input switches and of the hold switches at ff_hot from operating points of one switch of each kind, 153 fA for the three input switches (0.62 of what one transfer corrects for a tenth of V_th), and refuses an NMOS branch under 20 nA at ff_hot (the least, the amplifier's first-stage loads, carries 211 nA). The tables carry ``ioff_a_per_um``, whose test ``gmid-leakage`` holds it within 10 % of an operating point at ff, 85 °C. ``todo:offset-loop``.
    * - R6
      - ``settle`` held for 256 clock cycles could move the integrator by only 102 mV, and a -30 mV sample settled after 2.8 ms.
      - breaks startup for tail samples
      - The settle length follows from the range, G_OF and the boosted slew rate at ss_cold with a factor of 2. The early end once ``dout`` had toggled (S5) was dropped after U4, and ``settle`` now ends by its count alone.
-     - ``todo:startup``, ``todo:correlator``
+     - The discrete loop of ``lib/wake/loop.tcl`` counts the settle periods with the low-gain output clipped, checked against a hand count in ``tests/loop.test``. On the branch offset-loop it gives 39 (ff_cold) to 61 (ss_hot) periods for 30 mV, where the schematic took about 60 to 70 (Runs, section Offset loop study). ``todo:startup``, ``todo:correlator``, ``todo:offset-loop``.
    * - R7
      - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
      - weakens chain gain at hot corners
@@ -66,7 +66,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - With the loop opened the floating A_OF gate converged only through gmin stepping, with a singular-matrix warning.
      - weakens the fault proof
      - The ``loop_open`` fault must fail the offset row on a value, not on a convergence error.
-     - ``todo:fault-loop_open``
+     - The fault ``loop_open`` is written on the branch offset-loop, where both trunks of ``gp`` and ``gn`` are left out, and joins with the loop. ``todo:fault-loop_open``.
    * - R12
      - The diode that sets ``vg`` sits at a far lower drain voltage than the detector, so the detector carried 1.47 to 1.64 times its mirror ratio and a table swept at one drain voltage read the responsivity 19 % to 28 % high. The hand-sized detector ran at 2.0 times its 1:1 ratio at tt (Runs, section Mirror ratio at tt).
      - weakens responsivity_model, breaks current_low
@@ -86,7 +86,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A continuous-time integrator at 0.1 nS to 1 nS needs an NMOS sink of picoamperes, which leakage swamps, or of 20 nA, whose 1 % mismatch is 0.2 V to 2 V at its input. The switched-capacitor fallback leaves the loop open in ``op`` and ``ac`` benches.
      - breaks the offset loop and its benches
      - The integrator type is decided before the loop is built, and the offset, rx and co-simulation benches start from a clocked, settled state.
-     - ``todo:review-integrator-sink``
+     - The integrator is switched-capacitor, auto-zeroed in every normal transfer. On the branch offset-loop the loop bench starts from an operating point with the integrator's nodes set and runs the real loop, and the rx bench holds the integrator's inputs through inductors to a searched source that puts the output at the threshold (Runs, section Offset loop study). ``todo:review-integrator-sink``.
    * - S4
      - A decoder that takes one chip of an invalid Manchester bit lets sync plus address 0xA5 followed by idle read as address 0x50, and random idle decisions match 12 bits once in 4096 windows.
      - breaks nowake
@@ -101,7 +101,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - With only A3 and A4 switched during settle, A1·A2 clipped beyond ±6 mV at ``det``, k was 0.011 per period and the hold pole kept the loop slower than 25 periods, so a 4 mV sample was still clipped after 100 periods.
      - breaks offset and the ``loop_open`` fault, and the CI time limit
      - In settle A2 to A4 run at low gain, the hold is bypassed, and a settle capacitor gives k of 0.2 to 0.4 per period. The threshold reference scales with the gain ratio, and the settle count comes from the discrete loop at the largest offset and the slowest corner.
-     - ``todo:offset-loop``, ``todo:startup``
+     - On the branch offset-loop, settle switches A2 to A4 to low gain, bypasses the hold and transfers every period through a settle capacitor sized for k_s of 0.8 at the corner of the greatest loop gain (0.35 at tt). Settle lands the full-gain output 7.5 mV to 15 mV above V_th on the schematic, partly from the amplifier's finite gain and partly from the string's low-gain share (Runs, section Offset loop study). ``todo:offset-loop``, ``todo:startup``.
    * - T2
      - The step s follows I''/I of the detector (1604 V⁻² at ss_cold, 616 V⁻² at ff_hot), while a threshold from a bias current over rhigh follows T, so δ/s spread 2.6 to 3.2 times and the mark margin at ff_hot fell to 1.1 σ.
      - breaks wake at -40 dBm at the extreme corners
@@ -111,7 +111,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A·G_OF from 150 to 600 over the corners moved k from 0.21 to 0.84 and f_HP from 0.84 kHz to 3.3 kHz, outside the 0.5 kHz to 2.1 kHz window.
      - breaks the loop corner window, weakens wake
      - The A·G_OF spread is held within 2:1, C_s is kept at a few femtofarads, and the sizer reports A·G_OF, k and f_HP per corner from the discrete loop.
-     - ``todo:sizer``. ``lib/wake/link.tcl`` gives both the continuous form of f_HP and the exact -3 dB point of the sampled loop, which is 11 % lower at k = 0.28.
+     - ``lib/wake/loop.tcl`` computes f_HP from the exact sampled loop with its hold (tests against ``loop_corner_sampled`` with no hold, and a period-by-period run) and refuses a spread of A·G_OF over 2:1. The loop's sizing on the branch offset-loop centres f_HP at 0.56 kHz to 1.89 kHz, but A·G_OF spreads 4.63:1, because the chain gain spreads with a bias from an rhigh resistor (``todo:loop-gain-spread``). The schematic's loop bench gave k = 0.273 and 0.878 kHz at tt against the sizer's 0.313 and 0.981 kHz (Runs, section Offset loop study).
    * - T4
      - A replica-bias loop that holds v(``ref``) at a reference drop keeps I_det·R_L constant, so halving R_L moved the responsivity by only 4 % to 11 % and the ``load_halved`` fault passed every row.
      - breaks the ``load_halved`` fault
@@ -121,12 +121,12 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The kit's MIM is 1.5 fF/µm² on one layer, so 25 pF of capacitors took 16 700 µm², 40 % over the area target.
      - puts the area row at risk
      - MIM only for C_int, C_s and the settle capacitors. Hold and band-limit capacitors are MOS capacitors on driven nodes under the MIM, and the area is budgeted from the MIM footprint.
-     - ``todo:offset-loop``, ``todo:sizer``, and the area row
+     - ``lib/wake/loop.tcl`` sizes the MIM plates, 7302 µm² for the loop on the branch offset-loop, and there the integrating capacitors lie over the detector and the chain. The cell with the loop still took 24 910 µm² against 20 000 µm² (Runs, section Offset loop study), so the loop stays out of the cell (``todo:offset-loop``).
    * - U1
      - Ten 800 kHz periods of the extracted detector with a clocked stub took 10.7 s of CPU time at reltol 1e-3 and 33 s at 1e-5, so 200 offset samples of 100 periods would take 6 to 18 CPU hours, and a 24.5 MHz co-simulation of the 120 µs pattern about 14 minutes.
      - breaks the CI time limit once the offset Monte Carlo lands
      - Clocked benches run at reltol 1e-3. Each offset sample starts from a servo-preset state and runs about 15 periods of the real loop, and acquisition is shown by the five-run ``loop`` bench and the start-up bench. The CPU cost per period is measured before any bench length is fixed.
-     - The costs were measured on the extracted detector with a clocked stand-in of 19 devices (Runs, section Clocked stand-in cost). A period took 1.1 s of CPU time at reltol 1e-3 and 2.1 s at 1e-5 with the KLU solver, and 1.9 s and 3.6 s with Sparse. A 24.5 MHz carrier timepoint took 4.6 ms to 5.3 ms with KLU and 8.6 ms to 9.3 ms with Sparse. At reltol 1e-3 with trapezoidal integration the stand-in's latch decided wrong in half the periods at tt, so a clocked bench needs 1e-5 or a check against it (``todo:review-clocked-tolerance``). The benches themselves are ``todo:offset-loop``, ``wakeup_fe:spec:offset`` and ``todo:startup``.
+     - The costs were measured on the extracted detector with a clocked stand-in of 19 devices (Runs, section Clocked stand-in cost). A period took 1.1 s of CPU time at reltol 1e-3 and 2.1 s at 1e-5 with the KLU solver, and 1.9 s and 3.6 s with Sparse. A 24.5 MHz carrier timepoint took 4.6 ms to 5.3 ms with KLU and 8.6 ms to 9.3 ms with Sparse. At reltol 1e-3 with trapezoidal integration the stand-in's latch decided wrong in half the periods at tt, so a clocked bench needs 1e-5 or a check against it (``todo:review-clocked-tolerance``). The cell with the offset loop, extracted with wire resistance, took 11.6 s of CPU time per clock period at reltol 1e-3 with gear and KLU at tt, against about 0.8 s on its schematic, so the loop bench's 213 periods would take about 41 minutes a corner (Runs, section Offset loop study), and the clocked benches need the capacitance-only extraction of the baseband before they can run in CI. The benches themselves are ``todo:offset-loop``, ``wakeup_fe:spec:offset`` and ``todo:startup``.
    * - U2
      - The extracted detector idles at v(``ref``) − v(``det``) of 0.16 mV to 0.48 mV with no mismatch, which 60 dB of chain gain turns into 0.16 V to 0.48 V at the output, where A4 is compressed by 2 dB to 7 dB.
      - fails the chain gain row on a correct design
@@ -136,7 +136,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - When ``settle`` falls the hold still holds the low-gain value, about one V_th from the full-gain target. A transfer right after it left 0.20 δ after two transfers, moved the idle by 0.25 δ to 0.47 δ, and made a 1.1 kHz corner read 0.69 kHz.
      - loop_residual and loop_corner fail or pass at random
      - The correlator restarts its ``xfer`` count when ``settle`` falls, so the first normal transfer comes 32 periods later, and the benches time it the same way. k is taken from a known step of about δ planted at least 32 periods before a transfer.
-     - ``todo:offset-loop`` (the ``loop`` bench at five corners), ``todo:correlator`` (an Icarus test of the restart)
+     - On the branch offset-loop the loop bench raises ``xfer`` 32 periods after ``settle`` falls and plants its test step with the third transfer, 32 periods before the fourth, and reads each sample four periods clear of a transfer (Runs, section Offset loop study). ``todo:offset-loop``, ``todo:correlator`` (an Icarus test of the restart).
    * - U4
      - ``settle`` ended once ``din`` had toggled, but the loop settles to -V_th·r, so a toggle marks the zero crossing with 60 % to 100 % of δ still to go, and the receiver idled at the latch threshold for up to 640 µs after such a power-up.
      - breaks the idle margin after power-up
@@ -146,4 +146,4 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - Cutting one of the two wires from the integrator to A_OF left a floating gate at 0.33 V, and the driven half alone moved v(``det``) − v(``ref``) from -157 mV to +50 mV, so it could null a planted 30 mV of one sign and ``loop_open`` would pass.
      - the ``loop_open`` fault can pass unseen
      - The patch cuts both wires, and the closing note of that part shows the failing value at every corner.
-     - ``todo:fault-loop_open``
+     - The patch on the branch offset-loop leaves out both trunks, of ``gp`` and of ``gn``. Its failing values wait for the loop to join the cell (``todo:fault-loop_open``).

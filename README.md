@@ -145,6 +145,8 @@ Both threshold margins of 3.5 σ at tt need s/σ of 9.75, with the baseline shif
 
 ### Link equations
 
+`lib/wake/loop.tcl` holds the offset loop's discrete model: every period the hold takes C_a/(C_a + C_h) of the chain output, and every 32nd period a transfer moves k of the held error. It gives f_HP as the -3 dB point of that loop's high-pass with the hold, computed at the transfer rate, the settle count of the low-gain loop with its output clipped, the picks of each figure over the corners and the loop's refusals (f_HP outside 0.5 kHz to 2.1 kHz, k or k_s of 1 or more at the corner of the greatest A·G_OF, an averaging pole under 5 f_HP, an A·G_OF spread over 2:1, an A_OF range under 60 mV), and the side of a square MIM plate. The sizer does not call it yet, because the loop is not in the cell (`todo:offset-loop`).
+
 `lib/wake/link.tcl` holds the relations of the link budget and the offset loop. The square law takes g_m2nd as half the second derivative of the drain current in the gate voltage and the gate amplitude as an rms value, so each device adds g_m2nd·V_rms² to the DC drain current and the output is the load impedance times the sum over the devices. The sensitivity is P_sen = NEP + 10 log √BW + SNR_min, with the NEP converted from W/√Hz to dBm/√Hz, as in the D-band transceiver paper, Section III. The path loss is the Friis free-space loss, and the transmit power that a link needs is the sensitivity plus the path loss less both antenna gains. The offset loop's corner is 1/(2πRC) for a plain RC, and for the switched-capacitor loop k·f_clk/(2π·32) with k = A·G_OF·C_s/C_int, beside the exact -3 dB point of the sampled high-pass, which is 11 % lower at k = 0.28. A distance, bandwidth, resistance, capacitance or power that is not a positive number is an error.
 
 `tests/link.test` reproduces the printed figures of both documents from their inputs in `tests/fixtures/papers.csv`: -12.7 dBm from 95.9 pW/√Hz, 2 GHz and 11 dB, 41.4 dB at 0.02 m and 140 GHz, -13.3 dBm with 21 dBi antennas, and 430 kHz from the receiver slides' 74 kΩ and 5 pF.
