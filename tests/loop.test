@@ -342,7 +342,7 @@ foreach {name script message} {
     normal-unstable {wake::loop::normal {0 1e-3} 1000 2 1}
         {transfer fraction 2.0 is 2 or more, where the sampled loop is unstable}
     figure-text {wake::loop::picks {tt {f_hp_hz 1k}}}
-        {f_hp_hz at tt is not a number: 1k}
+        {corner tt has f_hp_hz = 1k, which is no number}
     figure-missing {wake::loop::refusals {tt {f_hp_hz 1000}} 3e-6 25e3}
         {corner tt has no loop_gain}
     figures-none {wake::loop::refusals {} 3e-6 25e3}

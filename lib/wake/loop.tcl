@@ -262,25 +262,7 @@ proc wake::loop::evaluate {corners capacitors clock offset args} {
 
 # least or greatest of one figure over the corners, the first corner on a tie
 proc wake::loop::pick {figures name sense} {
-    if {$sense ni {least greatest}} {
-        error "a pick is least or greatest, not $sense"
-    }
-    set found {}
-    dict for {corner values} $figures {
-        if {![dict exists $values $name]} {
-            error "corner $corner has no $name"
-        }
-        set value [dict get $values $name]
-        wake::link::number $value "$name at $corner"
-        if {$found eq "" || ($sense eq "least" && $value < [lindex $found 1])
-                || ($sense eq "greatest" && $value > [lindex $found 1])} {
-            set found [list $corner $value]
-        }
-    }
-    if {$found eq ""} {
-        error "no corners to pick the $sense $name from"
-    }
-    return $found
+    return [wake::sizer::pick $figures $name $sense]
 }
 
 proc wake::loop::picks {figures} {

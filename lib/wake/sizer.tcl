@@ -277,12 +277,14 @@ proc wake::sizer::density_at {curve gate} {
 }
 
 # worst corner of one figure: least or greatest, the first corner on a tie
-proc wake::sizer::worst_of {figures name} {
-    variable senses
-    if {![dict exists $senses $name]} {
-        error "no worst is defined for $name"
+# the corner and value of the least or greatest figure over the corners
+proc wake::sizer::pick {figures name sense {label ""}} {
+    if {$sense ni {least greatest}} {
+        error "a pick is least or greatest, not $sense"
     }
-    set sense [dict get $senses $name]
+    if {$label eq ""} {
+        set label $sense
+    }
     set found {}
     dict for {corner values} $figures {
         if {![dict exists $values $name]} {
@@ -298,9 +300,17 @@ proc wake::sizer::worst_of {figures name} {
         }
     }
     if {$found eq ""} {
-        error "no corners to pick the worst $name from"
+        error "no corners to pick the $label $name from"
     }
     return $found
+}
+
+proc wake::sizer::worst_of {figures name} {
+    variable senses
+    if {![dict exists $senses $name]} {
+        error "no worst is defined for $name"
+    }
+    return [pick $figures $name [dict get $senses $name] worst]
 }
 
 proc wake::sizer::worst {figures} {
