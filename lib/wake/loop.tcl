@@ -1,7 +1,6 @@
 namespace eval wake::loop {
     namespace path ::wake::sizer
 
-    variable pi [expr {acos(-1)}]
     variable divide 32
     variable countLimit 10000
 
@@ -37,7 +36,7 @@ proc wake::loop::share {alpha} {
 }
 
 proc wake::loop::averaging_pole {alpha clock} {
-    variable pi
+    variable ::wake::sizer::pi
     set alpha [share $alpha]
     set clock [wake::link::positive $clock "clock frequency"]
     if {$alpha >= 1} {
@@ -81,7 +80,7 @@ proc wake::loop::turn {angle} {
 # Steady-state amplitude of e for a unit sine at x, the largest over the periods of a frame,
 # which is the peak of e over whole cycles. The correction is C z^m in frame m.
 proc wake::loop::amplitude {frequency k alpha clock {divide 32}} {
-    variable pi
+    variable ::wake::sizer::pi
     set omega [expr {2 * $pi * $frequency / $clock}]
     set beta [expr {1 - $alpha}]
     set decay [expr {$beta ** $divide}]
@@ -112,9 +111,7 @@ proc wake::loop::amplitude {frequency k alpha clock {divide 32}} {
 proc wake::loop::corner_frequency {k alpha clock {divide 32}} {
     set alpha [share $alpha]
     set clock [wake::link::positive $clock "clock frequency"]
-    if {![string is integer -strict $divide] || $divide < 1} {
-        error "transfer divide ratio must be a positive integer: $divide"
-    }
+    divide_ratio $divide
     set k [stable $k $alpha $divide]
     set half [expr {sqrt(0.5)}]
     set high [expr {$clock / $divide / 2}]
@@ -137,6 +134,13 @@ proc wake::loop::corner_frequency {k alpha clock {divide 32}} {
     return [expr {sqrt($low * $high)}]
 }
 
+proc wake::loop::divide_ratio {divide} {
+    if {![string is integer -strict $divide] || $divide < 1} {
+        error "transfer divide ratio must be a positive integer: $divide"
+    }
+    return $divide
+}
+
 proc wake::loop::clipped {value clip} {
     return [expr {max(-$clip, min($clip, $value))}]
 }
@@ -152,9 +156,7 @@ proc wake::loop::normal {inputs gain k alpha args} {
     set alpha [share $alpha]
     set target [wake::link::number [dict get $options -target] "idle target"]
     set divide [dict get $options -divide]
-    if {![string is integer -strict $divide] || $divide < 1} {
-        error "transfer divide ratio must be a positive integer: $divide"
-    }
+    divide_ratio $divide
     set k [stable $k $alpha $divide]
 
     set transfer [expr {$k / $gain}]
@@ -258,11 +260,6 @@ proc wake::loop::evaluate {corners capacitors clock offset args} {
             settle_periods [settle_count $offset $kSettle $gain $ratio $clip {*}$args]]
     }
     return $result
-}
-
-# least or greatest of one figure over the corners, the first corner on a tie
-proc wake::loop::pick {figures name sense} {
-    return [wake::sizer::pick $figures $name $sense]
 }
 
 proc wake::loop::picks {figures} {

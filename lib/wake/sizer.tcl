@@ -276,8 +276,7 @@ proc wake::sizer::density_at {curve gate} {
     return [expr {exp($l1 + $fraction * ([lindex $logs $upper] - $l1))}]
 }
 
-# worst corner of one figure: least or greatest, the first corner on a tie
-# the corner and value of the least or greatest figure over the corners
+# the corner and value of the least or greatest figure over the corners, the first corner on a tie
 proc wake::sizer::pick {figures name sense {label ""}} {
     if {$sense ni {least greatest}} {
         error "a pick is least or greatest, not $sense"
@@ -305,6 +304,7 @@ proc wake::sizer::pick {figures name sense {label ""}} {
     return $found
 }
 
+# worst corner of one figure
 proc wake::sizer::worst_of {figures name} {
     variable senses
     if {![dict exists $senses $name]} {
