@@ -16,7 +16,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - With A_OF tied to the A1 loads, A1 sees the whole detector offset. Two microamperes of A_OF covered ±18 mV (ss_cold) to ±30 mV (ff_hot) at ``det`` against a mismatch sigma of 11 mV to 13 mV, and 5 of 40 samples at tt clipped the chain.
      - breaks the offset row and the ``loop_open`` fault
      - A_OF drains go to ``det`` and ``ref``. The range, A_OF tail current times R_L, must cover ±60 mV at ss_cold (about 3 µA at tt). A_OF is source-degenerated for noise.
-     - The loop's sizing on the branch offset-loop gives A_OF a range of 68.3 mV at ss_cold and refuses a range under 60 mV (test ``loop-refusals-range`` of ``tests/loop.test``). The loop is not yet in the cell (Runs, section Offset loop study), so ``todo:offset-loop`` and ``wakeup_fe:spec:offset`` hold it.
+     - The loop's sizing at 652e001 on the branch offset-loop gives A_OF a range of 68.3 mV at ss_cold and refuses a range under 60 mV (test ``loop-refusals-range`` of ``tests/loop.test``). The loop is not yet in the cell (Runs, section Offset loop study), so ``todo:offset-loop`` and ``wakeup_fe:spec:offset`` hold it.
    * - R2
      - The first probe read its input at half the real power and overstated responsivity 2 to 2.6 times. The 10 µm / 0.5 µm pair gave 971 V/W at ff_hot.
      - breaks responsivity at ff_hot
@@ -36,12 +36,12 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A minimum NMOS leaks 1.6 nA at zero gate voltage at ff_hot, so the integrator's 57 pA NMOS divider branch carried 1.63 nA and opened the loop.
      - breaks offset at ff_hot
      - Division only in PMOS mirrors, every NMOS at 20 nA or more at ff_hot, diode-connected devices at 4 U_T or more. A switched-capacitor integrator is the fallback.
-     - The loop's sizing on the branch offset-loop reports the leakage of the integrator's input switches and of the hold switches at ff_hot from operating points of one switch of each kind, 153 fA for the three input switches (0.62 of what one transfer corrects for a tenth of V_th), and refuses an NMOS branch under 20 nA at ff_hot (the least, the amplifier's first-stage loads, carries 211 nA). The tables carry ``ioff_a_per_um``, whose test ``gmid-leakage`` holds it within 10 % of an operating point at ff, 85 °C. ``todo:offset-loop``.
+     - The loop's sizing at 652e001 on the branch offset-loop reports the leakage of the integrator's input switches and of the hold switches at ff_hot from operating points of one switch of each kind, 153 fA for the three input switches (0.62 of what one transfer corrects for a tenth of V_th), and refuses an NMOS branch under 20 nA at ff_hot (the least, the amplifier's first-stage loads, carries 211 nA). The tables carry ``ioff_a_per_um``, whose test ``gmid-leakage`` holds it within 10 % of an operating point at ff, 85 °C. ``todo:offset-loop``.
    * - R6
      - ``settle`` held for 256 clock cycles could move the integrator by only 102 mV, and a -30 mV sample settled after 2.8 ms.
      - breaks startup for tail samples
      - The settle length follows from the range, G_OF and the boosted slew rate at ss_cold with a factor of 2. The early end once ``dout`` had toggled (S5) was dropped after U4, and ``settle`` now ends by its count alone.
-     - The discrete loop of ``lib/wake/loop.tcl`` counts the settle periods with the low-gain output clipped, checked against a hand count in ``tests/loop.test``. On the branch offset-loop it gives 39 (ff_cold) to 61 (ss_hot) periods for 30 mV, where the schematic took about 60 to 70 (Runs, section Offset loop study). ``todo:startup``, ``todo:correlator``, ``todo:offset-loop``.
+     - The discrete loop of ``lib/wake/loop.tcl`` counts the settle periods with the low-gain output clipped, checked against a hand count in ``tests/loop.test``. In the sizing at 652e001 on the branch offset-loop it gives 39 (ff_cold) to 61 (ss_hot) periods for 30 mV, where the schematic took about 60 to 70 (Runs, section Offset loop study). ``todo:startup``, ``todo:correlator``, ``todo:offset-loop``.
    * - R7
      - A1's drain-source voltage fell to 91 mV at ff_hot (30 mV with A_OF in its loads) and its gain to 4.3, which a 0.75 V to 0.95 V window rule missed.
      - weakens chain gain at hot corners
@@ -111,7 +111,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - A·G_OF from 150 to 600 over the corners moved k from 0.21 to 0.84 and f_HP from 0.84 kHz to 3.3 kHz, outside the 0.5 kHz to 2.1 kHz window.
      - breaks the loop corner window, weakens wake
      - The A·G_OF spread is held within 2:1, C_s is kept at a few femtofarads, and the sizer reports A·G_OF, k and f_HP per corner from the discrete loop.
-     - ``lib/wake/loop.tcl`` computes f_HP from the exact sampled loop with its hold (tests against ``loop_corner_sampled`` with no hold, and a period-by-period run) and refuses a spread of A·G_OF over 2:1. The loop's sizing on the branch offset-loop centres f_HP at 0.56 kHz to 1.89 kHz, but A·G_OF spreads 4.63:1, because the chain gain spreads with a bias from an rhigh resistor (``todo:loop-gain-spread``). The schematic's loop bench gave k = 0.273 and 0.878 kHz at tt against the sizer's 0.313 and 0.981 kHz (Runs, section Offset loop study).
+     - ``lib/wake/loop.tcl`` computes f_HP from the exact sampled loop with its hold (tests against ``loop_corner_sampled`` with no hold, and a period-by-period run) and refuses a spread of A·G_OF over 2:1. The loop's sizing at 652e001 on the branch offset-loop centres f_HP at 0.56 kHz to 1.89 kHz, but A·G_OF spreads 4.63:1, because the chain gain spreads with a bias from an rhigh resistor (``todo:loop-gain-spread``). The schematic's loop bench gave k = 0.273 and 0.878 kHz at tt against the sizer's 0.313 and 0.981 kHz (Runs, section Offset loop study).
    * - T4
      - A replica-bias loop that holds v(``ref``) at a reference drop keeps I_det·R_L constant, so halving R_L moved the responsivity by only 4 % to 11 % and the ``load_halved`` fault passed every row.
      - breaks the ``load_halved`` fault
@@ -121,7 +121,7 @@ Findings R1 to R12 come from a review of the front end's architecture before des
      - The kit's MIM is 1.5 fF/µm² on one layer, so 25 pF of capacitors took 16 700 µm², 40 % over the area target.
      - puts the area row at risk
      - MIM only for C_int, C_s and the settle capacitors. Hold and band-limit capacitors are MOS capacitors on driven nodes under the MIM, and the area is budgeted from the MIM footprint.
-     - ``lib/wake/loop.tcl`` sizes the MIM plates, 7302 µm² for the loop on the branch offset-loop, and there the integrating capacitors lie over the detector and the chain. The cell with the loop still took 24 910 µm² against 20 000 µm² (Runs, section Offset loop study), so the loop stays out of the cell (``todo:offset-loop``).
+     - ``lib/wake/loop.tcl`` sizes the MIM plates, 7302 µm² for the loop in the sizing at 652e001 on the branch offset-loop, and there the integrating capacitors lie over the detector and the chain. The cell with the loop still took 24 910 µm² against 20 000 µm² (Runs, section Offset loop study), so the loop stays out of the cell (``todo:offset-loop``).
    * - U1
      - Ten 800 kHz periods of the extracted detector with a clocked stub took 10.7 s of CPU time at reltol 1e-3 and 33 s at 1e-5, so 200 offset samples of 100 periods would take 6 to 18 CPU hours, and a 24.5 MHz co-simulation of the 120 µs pattern about 14 minutes.
      - breaks the CI time limit once the offset Monte Carlo lands

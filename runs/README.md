@@ -383,7 +383,7 @@ The offset loop was built, sized, drawn and run in benches, and it is kept on th
 | two-stage, settle top plates on the feedback's reference `cmr` | sampling the chain output kicked `cmr`, the common-mode loop and A_OF's gates, and `det` − `ref` fell by about 0.5 mV while the chain output was sampled, so settle corrected a fifth of what it should | a second reference `cmt` for the settle top plates |
 | two-stage, A_OF gates at the cascode bias `vc` | at ss_cold the A_OF sources sat 0.07 V above `det`, and G_OF fell to 0.09 | the outputs' common mode one PMOS gate voltage below the A_OF sources, 0.12 V under `vdd`, and less degeneration (G_OF about 0.24) |
 
-The last form is the one in the cell. On its schematic, with 80 settle periods and 30 mV planted through the measured transfer of `det`, the chain output sampled before each normal transfer was:
+The last form is the one that the netlist generator writes at 0de7282 on the branch offset-loop. On its schematic, with 80 settle periods and 30 mV planted through the measured transfer of `det`, the chain output sampled before each normal transfer was:
 
 | corner | V_th (mV) | after settle and 32 periods (mV) | after one transfer (mV) | after two (mV) | k from the three | level they approach (mV) |
 |---|---|---|---|---|---|---|
@@ -397,16 +397,16 @@ k and the level are taken from the three samples as a geometric series. The leve
 
 ### Loop bench on the schematic
 
-The loop bench (`benches/loop.sp` on the branch offset-loop) plants 30 mV at `det` through the transfer of a bench current measured at the operating point, runs 80 settle periods and four normal transfers, reads the residual before the third transfer, plants a test step of 16 µV at `det` with the third transfer, 32 periods before the fourth, and reads each sample four periods clear of a transfer, because a transfer throws the chain output to about -430 mV for a period and it recovers within three. `signoff sim signoff/wakeup_fe.toml loop --schematic --corner tt` on the form above gave a residual of 0.054 δ (0.90 µV against δ = 16.75 µV), a step gain of 1931, k = 0.273 and f_HP = 0.878 kHz, so loop_residual and loop_corner held there. The sizer's discrete loop predicted k = 0.313 and 0.981 kHz at tt (13 % and 11 % above). The transient of 213 periods took 296 s of CPU time under trapezoidal integration, and a 30-period part of it took 27.6 s with gear against 49.5 s with trapezoidal integration.
+The loop bench (`benches/loop.sp` on the branch offset-loop) plants 30 mV at `det` through the transfer of a bench current measured at the operating point, runs 80 settle periods and four normal transfers, reads the residual before the third transfer, plants a test step of 16 µV at `det` with the third transfer, 32 periods before the fourth, and reads each sample four periods clear of a transfer, because a transfer throws the chain output to about -430 mV for a period and it recovers within three. `signoff sim signoff/wakeup_fe.toml loop --schematic --corner tt` with the bench of f739368 on the netlist of 652e001 (the form above with the input switches at the least width) gave a residual of 0.054 δ (0.90 µV against δ = 16.75 µV), a step gain of 1931, k = 0.273 and f_HP = 0.878 kHz, so loop_residual and loop_corner held there. The sizer's discrete loop predicted k = 0.313 and 0.981 kHz at tt (13 % and 11 % above). The transient of 213 periods took 296 s of CPU time under trapezoidal integration, and a 30-period part of it took 27.6 s with gear against 49.5 s with trapezoidal integration.
 
 ### Clocked cost on the extraction
 
-`signoff sim` of a 20-period form of the loop bench (4 settle periods and 16 normal ones, reltol 1e-3, gear, KLU) on the cell with the loop, extracted with wire resistance (3755 resistors, 6894 capacitors, 402 devices), took 232.9 s of transient time at tt by rusage, 11.6 s of CPU time per clock period, against about 0.8 s on the schematic. The loop bench's 213 periods would take about 41 minutes a corner, and the bench and the fault loop_open at five corners about 7 CPU hours, far past the CI budget. The architecture's remedy is to extract the RF front with wire resistance in a cell of its own and the rest of the block with capacitance only for the clocked benches.
+`signoff sim` of a 20-period form of the loop bench (4 settle periods and 16 normal ones, reltol 1e-3, gear, KLU) on the cell with the loop, extracted with wire resistance from the layout that the generator between 7d61d7c and 13c5301 on the branch drew for the netlist of 652e001 (3755 resistors, 6894 capacitors, 402 devices), took 232.9 s of transient time at tt by rusage, 11.6 s of CPU time per clock period, against about 0.8 s on the schematic. The loop bench's 213 periods would take about 41 minutes a corner, and the bench and the fault loop_open at five corners about 7 CPU hours, far past the CI budget. The architecture's remedy is to extract the RF front with wire resistance in a cell of its own and the rest of the block with capacitance only for the clocked benches.
 
 ### Operating points with the loop
 
-With `clk`, `settle` and `xfer` held low, the integrator's inputs and the hold and settle plates have no path at DC, and a plain operating point of the cell did not converge: ngspice fell back to its transient operating point. Holding the inputs through inductors of 1 GH to a source and the plates by sources gave a plain operating point in 8 of 8 drives, and `.options rshunt=1e15` let the fallback converge. On the rx bench with an earlier form of the loop (a single-stage amplifier), NEP at tt rose from 31.35 pW/√Hz to 33.47 pW/√Hz and σ from 91.1 µV to 96.7 µV, with about 12 % of the output noise power from the loop's devices, chiefly A_OF's tails and the amplifier's input pair, and the responsivity and chain gain stayed within 0.2 dB.
+With `clk`, `settle` and `xfer` held low, the integrator's inputs and the hold and settle plates have no path at DC, and a plain operating point of the cell did not converge: ngspice fell back to its transient operating point. Holding the inputs through inductors of 1 GH to a source and the plates by sources gave a plain operating point in 8 of 8 drives, and `.options rshunt=1e15` let the fallback converge. On the rx bench with an earlier form of the loop (a single-stage amplifier, the branch's runs record at 4ce6b2d, section Offset loop benches on the schematic), NEP at tt rose from 31.35 pW/√Hz to 33.47 pW/√Hz and σ from 91.1 µV to 96.7 µV, with about 12 % of the output noise power from the loop's devices, chiefly A_OF's tails and the amplifier's input pair, and the responsivity and chain gain stayed within 0.2 dB.
 
 ### Area
 
-The loop drawn as a block of its own (`layout/loop.py` on the branch offset-loop), with the integrating capacitors over the detector and the chain and every NMOS and PMOS in its tap ring, passed DRC, LVS and extraction, but the cell grew to 24 910 µm² against the specification's 20 000 µm², which the cell without the loop meets. The cell is as wide as the detector (161.6 µm), and five things are stacked in its height: the detector and chain, the main channel, the chain's loads (52.7 µm tall), and the loop block (about 50 µm, of which about 18 µm is its own routing channel). Even packed without gaps, these blocks take about 20 700 µm² at that width. Two denser arrangements were tried and did not route: the loop's rows on the main channel without a channel of their own, and the resistor rows turned on their side. The loop therefore stays out of the cell until its layout is denser.
+The loop drawn as a block of its own (`layout/loop.py` on the branch offset-loop), with the integrating capacitors over the detector and the chain and every NMOS and PMOS in its tap ring, passed DRC, LVS and extraction (`signoff run --only drc,lvs,pex` with the generator of b537d18 on the netlist of 652e001), but the cell grew to 24 910 µm² against the specification's 20 000 µm², which the cell without the loop meets. The cell is as wide as the detector (161.6 µm), and five things are stacked in its height: the detector and chain, the main channel, the chain's loads (52.7 µm tall), and the loop block (about 50 µm, of which about 18 µm is its own routing channel). Even packed without gaps, these blocks take about 20 700 µm² at that width. Two denser arrangements were tried and did not route: the loop's rows on the main channel without a channel of their own, and the resistor rows turned on their side. The loop therefore stays out of the cell until its layout is denser.
