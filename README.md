@@ -18,6 +18,8 @@ The cell `wakeup_fe` is described in `design/wakeup_fe.spice`. Its layout is gen
 | R_T | rppd 4 µm / 0.5 µm (50 Ω) | from `rfp` and `rfn` to `vg` |
 | C_G | PMOS, 10 units of 10 µm / 10 µm | decouples `vg` |
 
+The RF source must be AC-coupled to `rfp` and `rfn`, because R_T ties both pins to `vg`, the gate of the bias diode. A DC path from either pin to ground, such as a DC-coupled generator, a grounded balun winding or a shunt-inductor match, pulls `vg` down and leaves the detector and the chain without bias.
+
 `design/wakeup_fe.spice` is written by the sizer (see Receiver sizing), which chooses the pair's finger width, length and finger count, the design current and the loads, and derives the cascodes, the cascode diode and R_B from them. The pair and the replica each run at twice the current of the bias diode. The cascode diode carries the reference current at the cascodes' current density, so the pairs' drains sit at the bias diode's own drain voltage and the ratio holds at every corner. The bias current is set by R_B alone and does not depend on the loads. The dc bench measures the detector and reference currents with copies of R_L and R_B held at the cell's own node voltages, and the own spec row mirror_error holds the detector current within ±10 % of twice the reference current. The gate leakage of C_G into `vg` adds to the bias diode's current and is part of that error (Runs, section Cascoded detector at 29c609f).
 
 All devices of the detector, replica, bias diode and cascodes sit in one array of two point-mirrored rows inside a ptap guard ring, with one-finger dummies at the row ends. Each row is mirror-symmetric in unit size, so the gate stubs of the two rows never meet in the channel between them. The RF pins are TopMetal2 via stacks with via arrays at every level, strapped to the terminations as wide as the stacks, because single top vias put tens of ohms in front of the 50 Ω terminations. The cell is extracted with wire resistance (`parasitics = "rc"`).
